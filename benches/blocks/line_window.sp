@@ -1,0 +1,66 @@
+* match window testbench
+* run from build/work/<name>: ngspice -b ../../../benches/blocks/line_window.sp
+
+.include ../../models/tt.spice
+.include ../../xschem/delay_cell.spice
+.include ../../xschem/cp.spice
+.include ../../../spice/window.spice
+.temp 27
+.option seed=1 method=gear
+.options num_threads=1
+
+* supplies and references
+vdd vdd 0 1.8
+iref vdd ntrim 25n
+xref ntrim ntrim 0 0 sky130_fd_pr__nfet_01v8 W=0.5 L=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+ibias vdd nbias 25n
+xbias nbias nbias 0 0 sky130_fd_pr__nfet_01v8 W=0.5 L=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* vtune held on vpre by the pump
+vhigh highs 0 1.8
+rpre highs preset 10k
+vlow lows 0 0
+rup lows up 10k
+rdn lows dn 10k
+xcp up dn preset nbias ntrim vtune vdd 0 cp
+xh1 vtune 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
+xh2 vtune 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
+xh3 vtune 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
+xh4 vtune 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
+
+* start-up clear, then a 100 ns clear between the two launches
+vrst rsts 0 pwl(0 1.8 0.2u 1.8 0.22u 0 5.2u 0 5.22u 1.8 5.3u 1.8 5.32u 0)
+rrst rsts rst 10k
+
+* two one-chip launch pulses, 5 us apart
+vsrc src 0 pwl(0 0 0.5u 0 0.52u 1.8 1.5u 1.8 1.52u 0 5.5u 0 5.52u 1.8 6.5u 1.8 6.52u 0)
+rsrc src s1 1k
+xi1 s2 s1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xi2 s2 s1 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xi3 launch s2 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xi4 launch s2 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+xdut launch ntrim vtune rst w9 w11 vdd 0 window
+
+* matcher inputs
+.subckt load a vdd vss
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xn y a vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends load
+xl9 w9 vdd 0 load
+xl11 w11 vdd 0 load
+
+.ic v(vtune)=0.54
+
+.control
+set num_threads=1
+save launch w9 w11 rst vtune
+tran 2n 11.5u
+meas tran t9_first trig v(launch) val=0.9 rise=1 targ v(w9) val=0.9 rise=1
+meas tran w11_first max v(w11) from=0.5u to=5.5u
+meas tran w11_cleared max v(w11) from=5.5u to=10.5u
+meas tran t9 trig v(launch) val=0.9 rise=2 targ v(w9) val=0.9 rise=2
+meas tran t11 trig v(launch) val=0.9 rise=2 targ v(w11) val=0.9 rise=1
+print t9_first w11_first w11_cleared t9 t11
+.endc
+.end

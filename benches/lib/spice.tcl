@@ -1,0 +1,126 @@
+# ngspice runs for the command benches: deck assembly, batch run, saved data
+
+namespace eval spice {
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
+}
+
+# the environment that signoff gives a command bench
+proc spice::corner {} {
+    global env
+    set corner {}
+    foreach name {HEADER NETLIST DIR VDD TEMP CORNER} {
+        if {![info exists env(SIGNOFF_$name)] || $env(SIGNOFF_$name) eq ""} {
+            error "spice: SIGNOFF_$name is not set"
+        }
+        dict set corner [string tolower $name] $env(SIGNOFF_$name)
+    }
+    foreach name {header netlist} {
+        if {![file readable [dict get $corner $name]]} {
+            error "spice: cannot read [dict get $corner $name]"
+        }
+    }
+    dict set corner seed [expr {[info exists env(SIGNOFF_SEED)] ? $env(SIGNOFF_SEED) : ""}]
+    return $corner
+}
+
+# the macro's decks: header, leaf cells, the SPICE levels above them
+proc spice::includes {corner {override ""}} {
+    variable root
+    set lines [list ".include [dict get $corner header]"]
+    if {$override ne ""} {
+        lassign $override vdd temp
+        lappend lines "* trim trial: 1.8 V and 27 C override the corner's supply and temperature" \
+            ".temp $temp" ".param vdd=$vdd"
+    }
+    lappend lines ".include [dict get $corner netlist]"
+    foreach level {core window wires sauna} {
+        lappend lines ".include $root/spice/$level.spice"
+    }
+    return [join $lines \n]
+}
+
+# one batch run; returns the log text, fails on any ngspice error
+proc spice::run {dir name deck} {
+    file mkdir $dir
+    set path [file join $dir $name.sp]
+    set log [file join $dir $name.log]
+    set channel [open $path w]
+    puts $channel $deck
+    close $channel
+
+    set status [catch {exec ngspice -b -o $log $path 2>@1} output]
+    if {![file readable $log]} {
+        error "spice: $name left no log ($output)"
+    }
+    set channel [open $log]
+    set text [read $channel]
+    close $channel
+    if {$status} {
+        error "spice: $name exited with an error, see $log"
+    }
+    foreach line [split $text \n] {
+        if {[regexp -nocase {\merror\M|aborted|timestep too small|singular matrix} $line]} {
+            error "spice: $name: $line (see $log)"
+        }
+    }
+    return $text
+}
+
+# data written by `wrdata` with wr_singlescale and wr_vecnames: dict of column -> list
+proc spice::read_data {file} {
+    if {![file readable $file]} {
+        error "spice: no data file $file"
+    }
+    set channel [open $file]
+    set text [read $channel]
+    close $channel
+    set lines [split [string trim $text] \n]
+    set names [lindex $lines 0]
+    if {[llength $names] < 2} {
+        error "spice: $file has no column names"
+    }
+    set columns {}
+    foreach name $names { dict set columns $name {} }
+    set count [llength $names]
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        if {[llength $line] != $count} {
+            error "spice: $file line $number has [llength $line] fields, not $count"
+        }
+        foreach name $names value $line {
+            if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+                error "spice: $file line $number: '$value' is not a number"
+            }
+            dict lappend columns $name $value
+        }
+    }
+    if {$number < 3} {
+        error "spice: $file holds no data"
+    }
+    return $columns
+}
+
+proc spice::column {data name} {
+    if {![dict exists $data $name]} {
+        error "spice: no column $name among [dict keys $data]"
+    }
+    return [dict get $data $name]
+}
+
+# a piecewise-linear source for a chip stream: chips are 0/1, first chip at t0
+proc spice::pwl_chips {chips t0 period vdd {edge 20e-9} {initial 0}} {
+    set points [list 0 [format %.6g [expr {$initial * $vdd}]]]
+    set level $initial
+    set t $t0
+    foreach chip $chips {
+        if {$chip ne "0" && $chip ne "1"} { error "spice: chip '$chip' is not 0 or 1" }
+        if {$chip != $level} {
+            lappend points [format %.6g $t] [format %.6g [expr {$level * $vdd}]] \
+                [format %.6g [expr {$t + $edge}]] [format %.6g [expr {$chip * $vdd}]]
+            set level $chip
+        }
+        set t [expr {$t + $period}]
+    }
+    return [list $points $t]
+}
