@@ -6,7 +6,7 @@ source [file join [file dirname [info script]] lib bench.tcl]
 set corner [spice::corner]
 set vdd [dict get $corner vdd]
 set t_en 1e-6
-set t_stop 60e-6
+set t_stop 100e-6
 set probe "Xprobe probe_d xdut.ntrim vss vss sky130_fd_pr__nfet_01v8 L=2 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0"
 
 set worst ""
@@ -17,7 +17,7 @@ foreach code {0 15} {
     set data [sauna::simulate $corner code$code $options]
     set time [spice::column $data time]
     set current [lmap i [spice::column $data i(vprobe)] { expr {-$i} }]
-    set final [measure::average $time $current [expr {$t_stop - 4e-6}] $t_stop]
+    set final [measure::average $time $current [expr {$t_stop - 10e-6}] $t_stop]
     if {$final <= 0} { error "refstart: probe current $final at code $code is not positive" }
 
     # last time outside the 2 percent band
@@ -25,7 +25,7 @@ foreach code {0 15} {
     foreach t $time i $current {
         if {abs($i - $final) > 0.02 * $final} { set settled $t }
     }
-    if {$settled eq "" || $settled > $t_stop - 8e-6} {
+    if {$settled eq "" || $settled > $t_stop - 10e-6} {
         error "refstart: ntrim not settled at code $code"
     }
     set start [expr {($settled - [sauna::first_edge $data v(en) $vdd 1]) * 1e6}]

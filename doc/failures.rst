@@ -29,3 +29,96 @@ Reference listening current over its budget
   The plan gives the reference about 60 nA. The core draws 50 nA and the ntrim branch adds
   I_t, so the reference draws 68 nA at code 7 and 82 nA at code 0. The macro's listening
   row still has margin; a 2:1 core mirror would recover the budget.
+
+Delay cell, line and pump
+-------------------------
+
+Cell delays quantised by the time step
+  With a 20 ns time step the latch flip landed on time steps, an error of up to about 20 ns,
+  because a linear ramp gives the truncation control nothing to refine. Block benches of
+  the cell time their edges with a 2 ns step.
+
+Supply current rang after each edge
+  Trapezoidal integration rang after every edge and spoiled the energy integrals. The
+  energy benches use gear integration.
+
+Latch balanced at mid-rail in the operating point
+  The DC solution settled the latch at its metastable midpoint. Every block bench pulses
+  rst for its first 100 to 200 ns.
+
+Slow detector edge burnt 0.45 to 0.63 pJ an edge
+  With the detector's pull-down simply switched off, its node crept up over about 70 ns and
+  drove a crowbar of 10 to 30 uA in the latch gate. A regenerative pair on each detector
+  brought the cell to 0.13 pJ an edge.
+
+First-cut cell lost edges in the macro
+  The first cell gated its ramps by the latch state and held precharged dynamic nodes. It
+  passed its own alternating-chip bench, but in the whole macro, in a stream with runs
+  (11101), cells passed some edges with almost no delay or lost them, at every time step
+  from 50 down to 5 ns. It also had 52 transistors, which made a trim trial of the macro
+  cost about 185 s of CPU. The cell was redrawn with static nodes only, ramps controlled by
+  the input level alone, and fewer devices.
+
+ntrim kicked by the cells' sink nodes
+  Each cell's sink node swings between 0 and about 1 V when a ramp starts and couples into
+  ntrim, which moved 26 mV in the first core bench and made the taps alternate between 511
+  and 538 ns. The redrawn cell still moves ntrim by about 10 mV. A 10 x 10 um MIM on ntrim in
+  every cell halved the kick, but the 4 pF it added in all made ntrim slew for 50 us after
+  EN, so PRESET never fell in a trim trial; it was removed. The kick stays open.
+
+NOR latch flipped inside one time step
+  At a 50 ns step one 0.8 ns step set q1, q2 and q3 together, which a 2 ns step does not do:
+  the latch holds by feedback alone just as its input edge arrives, so Newton can land in
+  the other state. The cell's output is now a static selector of the two detector outputs,
+  q = in ? da : !db, with rst forcing q low. It keeps the set-and-reset-by-two-ramps
+  function, but no longer stores a state of its own.
+
+Three fingers are not three units
+  An nfet of W = 1.5 um with nf = 3 carries 56 nA where three separate W = 0.5 um units
+  carry 75 nA, which gave d_max/d_pre = 1.63. The fixed sink is three separate units.
+
+Keeper fights burnt about 2 pJ an edge
+  A full-swing keeper of L = 4 um made each detector fight a uA-class keeper for tens of ns.
+  Each keeper's current is now capped by its own ntrim unit; a shared cap made a sneak path
+  of 57 uA through both keepers.
+
+Rising and falling delays 10 percent apart
+  db drives the selector and the output gate, with Miller charge, so its detector fired
+  later. The db detector pfet has L = 1.5 um against 2 um for da.
+
+Pump up step 1.55 times the down step
+  Channel-length modulation in the up source and charge from its source node. The up
+  source was narrowed from W = 2 um to W = 0.8 um.
+
+Preset settling 5.3 us
+  With 0.65 uA of preset drive vtune took 5.3 us to reach VPRE within 1 percent. The mirror
+  and the replica were doubled to 1.19 uA, which settles in 3.5 us.
+
+Schmitt trigger, detector and matcher
+-------------------------------------
+
+Detector timer far too fast
+  The switch above the bias units shared charge with the timing node and kicked nbias up
+  by 60 mV, so the pulse lasted 15 ns. The switch now sits below the units.
+
+Unbiased long-channel timers cost too much energy
+  A 100 ns pulse from an unbiased long-channel device switches tens of fF of gate charge
+  every edge. The detector and matcher timers run on nbias, two units each.
+
+Detector and matcher decisions depended on the time step
+  The first detector and matcher (93 and 140 transistors) gave runt pulses of 3 to 6 ns and
+  wrong decisions in the macro at a 50 ns step, because regenerative nodes could be
+  stepped over. They were redrawn with 40 and 68 transistors, each pulse timed by a ramp
+  that a latch terminates, and benched at 2 and 50 ns steps with the same decisions.
+
+Writing a 1 through an nfet failed
+  Written nodes stopped at 0.47 to 0.71 V against keepers of L = 1 or 2 um. Keepers are now
+  L = 2 to 8 um, and the sense inverters have a low trip point.
+
+False wake on 11101 11100 at a 50 ns step only
+  A weak WAKE cell flipped within one 50 ns step when w9 rose. The WAKE and armed cells now
+  hold with minimum-length nfets and L = 0.5 um pfets.
+
+WAKE latch would not clear
+  The rst pull-up reached only 0.72 V against the keeper and drew 25 uA during rst. The
+  cell is now symmetric and cleared by a pull-down on its other node.

@@ -70,13 +70,13 @@ C {lab_pin.sym} 1100 170 0 0 {name=l37 lab=sn}
 C {lab_pin.sym} 1060 200 0 0 {name=l38 lab=vtune}
 C {lab_pin.sym} 1100 230 0 0 {name=l39 lab=vss}
 C {lab_pin.sym} 1100 200 0 0 {name=l40 lab=vss}
-T {one unit: tuned current, matches cp} 1140 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1440 200 0 0 {name=M11 W=0.55 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {unit on vtune: matches the cp replica} 1140 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1440 200 0 0 {name=M11 W=0.55 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1460 170 0 0 {name=l41 lab=vdd}
 C {lab_pin.sym} 1420 200 0 0 {name=l42 lab=ra}
 C {lab_pin.sym} 1460 230 0 0 {name=l43 lab=da}
 C {lab_pin.sym} 1460 200 0 0 {name=l44 lab=vdd}
-T {detector} 1500 140 0 0 0.2 0.2 {}
+T {long l: fires about 1 v below vdd} 1500 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 200 0 0 {name=M12 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 170 0 0 {name=l45 lab=da}
 C {lab_pin.sym} 1780 200 0 0 {name=l46 lab=inb}
@@ -107,12 +107,12 @@ C {lab_pin.sym} 1060 400 0 0 {name=l62 lab=da}
 C {lab_pin.sym} 1100 430 0 0 {name=l63 lab=vss}
 C {lab_pin.sym} 1100 400 0 0 {name=l64 lab=vss}
 T {min size} 1140 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1440 400 0 0 {name=M17 W=0.74 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1440 400 0 0 {name=M17 W=0.55 L=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1460 370 0 0 {name=l65 lab=vdd}
 C {lab_pin.sym} 1420 400 0 0 {name=l66 lab=rb}
 C {lab_pin.sym} 1460 430 0 0 {name=l67 lab=db}
 C {lab_pin.sym} 1460 400 0 0 {name=l68 lab=vdd}
-T {wider: also drives the mux} 1500 340 0 0 0.2 0.2 {}
+T {shorter l: db also drives the mux} 1500 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 400 0 0 {name=M18 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 370 0 0 {name=l69 lab=db}
 C {lab_pin.sym} 1780 400 0 0 {name=l70 lab=in}
@@ -191,11 +191,11 @@ C {lab_pin.sym} 1780 800 0 0 {name=l118 lab=rst}
 C {lab_pin.sym} 1820 830 0 0 {name=l119 lab=vss}
 C {lab_pin.sym} 1820 800 0 0 {name=l120 lab=vss}
 T {min size} 1860 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1200 0 0 {name=C1 model=cap_mim_m3_1 W=7.66 L=7.66 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1200 0 0 {name=C1 model=cap_mim_m3_1 W=5.3 L=5.3 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 1170 0 0 {name=l121 lab=ra}
 C {lab_pin.sym} 0 1230 0 0 {name=l122 lab=vss}
 T {sets the delay} 40 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 360 1200 0 0 {name=C2 model=cap_mim_m3_1 W=7.66 L=7.66 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 360 1200 0 0 {name=C2 model=cap_mim_m3_1 W=5.3 L=5.3 MF=1 spiceprefix=X}
 C {lab_pin.sym} 360 1170 0 0 {name=l123 lab=rb}
 C {lab_pin.sym} 360 1230 0 0 {name=l124 lab=vss}
 T {sets the delay} 400 1140 0 0 0.2 0.2 {}

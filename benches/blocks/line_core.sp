@@ -29,7 +29,7 @@ rdn lows dn 10k
 xcp up dn preset nbias ntrim vtune vdd 0 cp
 
 * rst at start-up, for 1 us in the idle, and the window restart pulse
-vrst rsts 0 pwl(0 1.8 0.2u 1.8 0.22u 0 64.25u 0 64.27u 1.8 65.25u 1.8 65.27u 0
+vrst rsts 0 pwl(0 1.8 0.2u 1.8 0.22u 0 64.6u 0 64.62u 1.8 65.6u 1.8 65.62u 0
 + 66.8u 0 66.82u 1.8 66.9u 1.8 66.92u 0)
 rrst rsts rst 10k
 
@@ -105,8 +105,8 @@ foreach k 1 2 3 4 5 6 7 8 9
     end
     let lags[(kk-1)*60 + n - 1] = tq - tdi
     let dev = 100*((tq - tdi)/(kk*dnom) - 1)
-    * rst in the idle takes the last fall of taps 5 to 9 early
-    if n = 50 & kk > 4
+    * rst in the idle takes the last fall of taps 6 to 9 early
+    if n = 50 & kk > 5
       let dev = 0
     end
     if dev > devmax

@@ -51,8 +51,10 @@ proc sauna::deck {corner options} {
 
     set step [expr {[dict exists $options step] ? [dict get $options step] : "20n"}]
     set data [dict get $options data]
+    # device bypass and a relative tolerance of 3e-3 take about 30 percent off a run of
+    # the macro; a trial at tt and code 7 gives the same WAKE as with the defaults
     lappend lines "" ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
-        "option numdgt=9" \
+        "option bypass=1 reltol=3e-3" \
         "save [join [dict get $options save] { }]" \
         "tran $step [dict get $options stop]" \
         "wrdata $data [join [dict get $options save] { }]" \
