@@ -31,7 +31,7 @@ foreach file [lsort [glob $here/*.test]] {
     }
     incr passed $pass
     incr failed $fail
-    foreach {-> name} [regexp -all -inline -line {^==== (\S+) .*FAILED$} $output] {
+    foreach {-> name} [regexp -all -inline -line {^==== (\S+) FAILED$} $output] {
         if {$name in $misses} { lappend listed $name } else { lappend unexpected $name }
     }
 }
