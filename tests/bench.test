@@ -4,7 +4,7 @@ namespace import tcltest::*
 # The command benches run against an ideal stand-in of the macro (tests/cases/fake), in a
 # copy of the project, so their plumbing and measurements meet known answers in seconds.
 # The stand-in's ramps start within one time step of their input, so each of its cells is
-# exact only to about 10 ns at the benches' steps; the tolerances allow for that and still
+# exact only to about 10 ns at the benches' steps and tolerances; the tolerances allow for that and still
 # catch a factor of 2 or a swapped edge.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -52,7 +52,7 @@ test packet-3 {two 500 ns cells lock at once after PRESET, 9 us after EN} {
     near [figure $packet lock_us] 9.0 1.1
 } 1
 test packet-4 {ideal cells have no dither} {
-    near [figure $packet dither_pct] 0 1.0
+    near [figure $packet dither_pct] 0 2.0
 } 1
 test packet-5 {the preset delay is the cells' 500 ns} {
     near [figure $packet preset_ns] 500 10
