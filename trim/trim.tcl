@@ -124,6 +124,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         }
         ngspice {
             source [file join [file dirname [info script]] .. benches lib trial.tcl]
+            trial::run_ahead $trim::codes
             set backend [list trial::run]
         }
         default {

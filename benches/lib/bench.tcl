@@ -26,6 +26,7 @@ proc bench::figure {name script} {
 
 # the product trim at 1.8 V and 27 C with the corner's process
 proc bench::trim {corner} {
+    trial::run_ahead $trim::codes
     set result [trim::search trial::run]
     set report [trim::report $result]
     set channel [open [file join [dict get $corner dir] trim.txt] w]

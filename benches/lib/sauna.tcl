@@ -80,6 +80,13 @@ proc sauna::simulate {corner name options} {
     return [spice::read_data [file join $dir data.txt]]
 }
 
+# write a deck for a later run; returns {deck data}
+proc sauna::prepare {corner name options} {
+    set dir [file join [dict get $corner dir] $name]
+    dict set options data [file join $dir data.txt]
+    list [spice::write $dir [file tail $name] [sauna::deck $corner $options]] [file join $dir data.txt]
+}
+
 proc sauna::edges {data node vdd} {
     measure::edges [spice::column $data time] [spice::column $data $node] [expr {$vdd / 2.0}]
 }

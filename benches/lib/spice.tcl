@@ -41,26 +41,51 @@ proc spice::includes {corner {override ""}} {
 
 # one batch run; returns the log text, fails on any ngspice error
 proc spice::run {dir name deck} {
+    set path [spice::write $dir $name $deck]
+    set status [catch {exec ngspice -b -o [file rootname $path].log $path 2>@1} output]
+    if {$status} {
+        error "spice: $name exited with an error ($output), see [file rootname $path].log"
+    }
+    return [spice::check_log [file rootname $path].log]
+}
+
+proc spice::write {dir name deck} {
     file mkdir $dir
     set path [file join $dir $name.sp]
-    set log [file join $dir $name.log]
     set channel [open $path w]
     puts $channel $deck
     close $channel
+    return $path
+}
 
-    set status [catch {exec ngspice -b -o $log $path 2>@1} output]
+# several decks at once, at most `jobs` running, one thread each; fails if any fails
+proc spice::run_many {paths jobs} {
+    if {![llength $paths]} return
+    set list [file join [file dirname [lindex $paths 0]] .. runs.txt]
+    set channel [open $list w]
+    puts $channel [join $paths \n]
+    close $channel
+    set status [catch {
+        exec xargs -P $jobs -n 1 sh -c {ngspice -b -o "${0%.sp}.log" "$0" > /dev/null 2>&1} < $list
+    } output]
+    foreach path $paths {
+        spice::check_log [file rootname $path].log
+    }
+    if {$status} {
+        error "spice: a run of [llength $paths] exited with an error ($output)"
+    }
+}
+
+proc spice::check_log {log} {
     if {![file readable $log]} {
-        error "spice: $name left no log ($output)"
+        error "spice: no log $log"
     }
     set channel [open $log]
     set text [read $channel]
     close $channel
-    if {$status} {
-        error "spice: $name exited with an error, see $log"
-    }
     foreach line [split $text \n] {
         if {[regexp -nocase {\merror\M|aborted|timestep too small|singular matrix} $line]} {
-            error "spice: $name: $line (see $log)"
+            error "spice: $line (see $log)"
         }
     }
     return $text
