@@ -122,3 +122,29 @@ False wake on 11101 11100 at a 50 ns step only
 WAKE latch would not clear
   The rst pull-up reached only 0.72 V against the keeper and drew 25 uA during rst. The
   cell is now symmetric and cleared by a pull-down on its other node.
+
+Macro
+-----
+
+A trim trial costs far more CPU than planned
+  The plan allows 8 s of CPU for a 50 us trim trial. With the first-cut blocks (1,377
+  transistors) a trial took 185 s at tt, and the leaner cell, detector and matcher (872
+  transistors) brought it only to 160 to 195 s, because the solver needs about 11 Newton
+  iterations per time point through the cells' detector and keeper nodes. Device bypass and
+  a relative tolerance of 3e-3 take about 30 percent off. The remaining cost is why the
+  trials of a bench run four at a time and why the open-loop row, which needs a trim search
+  for each of its 32 mismatch samples, is not run in the sign-off run.
+
+The trial does not discriminate the trim codes
+  At tt the trial passes at codes 0 to 7, 9 to 11, 13 and 15 and fails at 8, 12 and 14, where
+  the plan expects a passing run a few codes wide around the code that sets the preset
+  delay nearest 500 ns. Eight preamble chips of loop correction and the matcher's tolerance
+  let presets far from 500 ns decode, and the scattered failures point at decisions that
+  are marginal at this time step. The trim still picks the middle of the passing codes; the
+  cause is open.
+
+ntrim drifts after start-up
+  At code 0 the unit current through ntrim overshoots to 62 nA 3 us after EN, falls to within
+  about 2 percent by 20 us, and then creeps up by about 1 percent in 30 us while the line is
+  idle. The refstart bench takes the final value at 90 to 100 us so that the creep is inside
+  its window; its cause (the reference's boost latch or leakage on the ntrim line) is open.
