@@ -24,15 +24,16 @@ build. Rows marked pending are open items of signoff/pending.
      - Geometric trim steps, centring code well inside the range, a short trim trial of
        8 preamble chips after a fixed wait, so only presets near T/2 pass.
      - ``make trim`` prints the pass table at tt; packet prints ``trim_code`` and
-       ``preset_ns`` at every corner; rates at slow. The crossing of slow process, 1.62 V
-       and 0 C is pending.
+       ``preset_ns`` at every corner. Rates at slow and the crossing of slow process,
+       1.62 V and 0 C are pending.
    * - 2
      - A shared starving-bias node fed by tens of nA settles 16 to 40 us after the
        reference and lags every Vtune step, so lock at slow and dither at fast fail.
      - serious
      - Vtune drives the variable device of each cell directly; the fixed part comes from
        the static ntrim line, and PRESET is released by a replica ramp on ntrim.
-     - refstart at codes 0 and 15; packet ``lock_us`` and ``dither_pct``.
+     - refstart at codes 0 and 15 at every corner; packet ``lock_us`` and ``dither_pct``
+       at every corner.
    * - 3
      - Q2 edges during PRESET could already meet the 5 percent criterion, so the lock
        time measured the preset's luck.
@@ -54,8 +55,10 @@ build. Rows marked pending are open items of signoff/pending.
      - Trim searches dominate CPU time and may push CI past its limit.
      - serious
      - Trials of about 50 us with 30 us idle that save only WAKE; CPU time measured on
-       the first complete build.
-     - The CPU figures in the README; the whole sign-off run time in CI's log.
+       the first complete build. The finding held: a trial costs 20 to 35 times the
+       planned 8 s, so the rates, hold and open-loop benches are not in the sign-off run.
+     - The CPU figures in the README; the whole sign-off run time in CI's log; the
+       pending rows of lock_900k, lock_1100k, hold_drift and open_loop_error.
    * - 6
      - The second MATCH rise both restarts the timer and is tested against it, so the
        reset can win at the fast corner.
@@ -98,7 +101,8 @@ build. Rows marked pending are open items of signoff/pending.
      - serious
      - The longest time EN may stay high without a preamble is to be derived from
        worst-corner leakage and the capture window, and stated in the pin description.
-     - hold bench at fast (``drift_pct`` over 1 ms); the derived limit is pending.
+     - Pending: the hold bench (``drift_pct`` over 1 ms at fast) is built but not in the
+       sign-off run, and the derived limit is not stated yet.
    * - R3
      - A late Q9 delays the first match but not the second, eating the timer window's
        half-chip margin together with replica error and dither.

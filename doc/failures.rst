@@ -126,6 +126,16 @@ WAKE latch would not clear
 Macro
 -----
 
+Block benches ran without the kit's compatibility mode
+  The kit's models expect ngspice's HSPICE compatibility (set ngbehavior=hsa), which the
+  sign-off run sets and the first block benches did not. Without it res_high_po came out
+  far larger and multi-finger devices carried other currents, so the reference was sized
+  for I_t = 25 nA at code 7 but gave 68 nA in the sign-off run, and the cell at VPRE gave
+  422 ns with d_max/d_pre = 1.71. The reference's resistor segments went from 170 to
+  455 um (I_t 26.5 nA at code 7 with 440 um), and the pump's VPRE mirror from 20 to 13
+  fingers (d_pre 489 and 497 ns, d_max/d_pre 1.48). Block benches are now run from a
+  folder whose .spiceinit sets that mode, as tools/standalone.tcl writes for the macro.
+
 A trim trial costs far more CPU than planned
   The plan allows 8 s of CPU for a 50 us trim trial. With the first-cut blocks (1,377
   transistors) a trial took 185 s at tt, and the leaner cell, detector and matcher (872

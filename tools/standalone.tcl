@@ -62,6 +62,13 @@ foreach file [lsort [glob -nocomplain $root/build/xschem/*.spice]] {
 }
 close $channel
 
+# the kit's ngspice settings, as the sign-off run gives them: HSPICE compatibility for
+# the kit's models, where W is the total width over nf fingers
+set channel [open $dir/.spiceinit w]
+puts $channel "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa"
+close $channel
+set env(HOME) $dir
+
 set env(SIGNOFF_HEADER) $dir/header.spice
 set env(SIGNOFF_NETLIST) $dir/cells.spice
 set env(SIGNOFF_DIR) $dir

@@ -96,12 +96,12 @@ C {lab_pin.sym} 340 400 0 0 {name=l54 lab=preset}
 C {lab_pin.sym} 380 430 0 0 {name=l55 lab=m1}
 C {lab_pin.sym} 380 400 0 0 {name=l56 lab=vdd}
 T {min size: mirror off} 420 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 720 400 0 0 {name=M15 W=20 L=1 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 720 400 0 0 {name=M15 W=13 L=1 nf=13 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 370 0 0 {name=l57 lab=vdd}
 C {lab_pin.sym} 700 400 0 0 {name=l58 lab=m1}
 C {lab_pin.sym} 740 430 0 0 {name=l59 lab=vpre}
 C {lab_pin.sym} 740 400 0 0 {name=l60 lab=vdd}
-T {ten times: about 1 ua} 780 340 0 0 0.2 0.2 {}
+T {13 fingers: d_max/d_pre near 1.48} 780 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1080 400 0 0 {name=M16 W=20.0 L=2 nf=40 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1100 370 0 0 {name=l61 lab=vpre}
 C {lab_pin.sym} 1060 400 0 0 {name=l62 lab=vpre}

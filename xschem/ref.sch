@@ -34,42 +34,42 @@ C {lab_pin.sym} 880 0 0 0 {name=l20 lab=nbias}
 C {lab_pin.sym} 920 30 0 0 {name=l21 lab=nr}
 C {lab_pin.sym} 920 0 0 0 {name=l22 lab=vss}
 T {8 units: sets delta vgs} 940 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 0 0 0 {name=R1 W=0.35 L=170 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1200 0 0 0 {name=R1 W=0.35 L=455 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 -30 0 0 {name=l23 lab=nr}
 C {lab_pin.sym} 1200 30 0 0 {name=l24 lab=r1}
 C {lab_pin.sym} 1180 0 0 0 {name=l25 lab=vss}
 T {sets core current} 1240 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1500 0 0 0 {name=R2 W=0.35 L=170 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1500 0 0 0 {name=R2 W=0.35 L=455 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1500 -30 0 0 {name=l26 lab=r1}
 C {lab_pin.sym} 1500 30 0 0 {name=l27 lab=r2}
 C {lab_pin.sym} 1480 0 0 0 {name=l28 lab=vss}
 T {sets core current} 1540 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1800 0 0 0 {name=R3 W=0.35 L=170 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1800 0 0 0 {name=R3 W=0.35 L=455 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1800 -30 0 0 {name=l29 lab=r2}
 C {lab_pin.sym} 1800 30 0 0 {name=l30 lab=r3}
 C {lab_pin.sym} 1780 0 0 0 {name=l31 lab=vss}
 T {sets core current} 1840 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2100 0 0 0 {name=R4 W=0.35 L=170 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2100 0 0 0 {name=R4 W=0.35 L=455 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2100 -30 0 0 {name=l32 lab=r3}
 C {lab_pin.sym} 2100 30 0 0 {name=l33 lab=r4}
 C {lab_pin.sym} 2080 0 0 0 {name=l34 lab=vss}
 T {sets core current} 2140 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 250 0 0 {name=R5 W=0.35 L=170 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 250 0 0 {name=R5 W=0.35 L=455 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 220 0 0 {name=l35 lab=r4}
 C {lab_pin.sym} 0 280 0 0 {name=l36 lab=r5}
 C {lab_pin.sym} -20 250 0 0 {name=l37 lab=vss}
 T {sets core current} 40 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 300 250 0 0 {name=R6 W=0.35 L=170 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 300 250 0 0 {name=R6 W=0.35 L=455 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 300 220 0 0 {name=l38 lab=r5}
 C {lab_pin.sym} 300 280 0 0 {name=l39 lab=r6}
 C {lab_pin.sym} 280 250 0 0 {name=l40 lab=vss}
 T {sets core current} 340 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 600 250 0 0 {name=R7 W=0.35 L=170 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 600 250 0 0 {name=R7 W=0.35 L=455 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 600 220 0 0 {name=l41 lab=r6}
 C {lab_pin.sym} 600 280 0 0 {name=l42 lab=r7}
 C {lab_pin.sym} 580 250 0 0 {name=l43 lab=vss}
 T {sets core current} 640 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 900 250 0 0 {name=R8 W=0.35 L=170 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 900 250 0 0 {name=R8 W=0.35 L=455 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 900 220 0 0 {name=l44 lab=r7}
 C {lab_pin.sym} 900 280 0 0 {name=l45 lab=vss}
 C {lab_pin.sym} 880 250 0 0 {name=l46 lab=vss}

@@ -76,13 +76,18 @@ proc spice::run_many {paths jobs} {
     }
 }
 
-proc spice::check_log {log} {
-    if {![file readable $log]} {
-        error "spice: no log $log"
+proc spice::text {file what} {
+    if {![file readable $file]} {
+        error "spice: no $what $file"
     }
-    set channel [open $log]
+    set channel [open $file]
     set text [read $channel]
     close $channel
+    return $text
+}
+
+proc spice::check_log {log} {
+    set text [spice::text $log log]
     foreach line [split $text \n] {
         if {[regexp -nocase {\merror\M|aborted|timestep too small|singular matrix} $line]} {
             error "spice: $line (see $log)"
@@ -93,12 +98,7 @@ proc spice::check_log {log} {
 
 # data written by `wrdata` with wr_singlescale and wr_vecnames: dict of column -> list
 proc spice::read_data {file} {
-    if {![file readable $file]} {
-        error "spice: no data file $file"
-    }
-    set channel [open $file]
-    set text [read $channel]
-    close $channel
+    set text [spice::text $file "data file"]
     set lines [split [string trim $text] \n]
     set names [lindex $lines 0]
     if {[llength $names] < 2} {
