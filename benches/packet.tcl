@@ -33,7 +33,30 @@ lassign [spice::pwl_chips $chips $t_en $T $vdd] din
 set options [dict create title "* packet bench, trim code $code" code $code \
     stop [format %.6g $t_stop] en [sauna::en_pwl $vdd $t_en $t_off] din $din \
     save {v(en) v(din) v(wake) v(xdut.q2) v(xdut.preset) i(vdd)}]
-set data [sauna::simulate $corner packet $options]
+lassign [sauna::prepare $corner packet $options] main_deck main_data
+
+# slow rail: vtune pulled to vss through 10 kOhm from the start, every cell timed after 20 us
+set t_data 21e-6
+lassign [spice::pwl_chips [concat [sauna::preamble 8] [sauna::zeros 8]] $t_data $T $vdd] din_rail
+set taps {v(xdut.di) v(xdut.q1) v(xdut.q2) v(xdut.q3) v(xdut.q4) v(xdut.q5) v(xdut.q6) v(xdut.q7) v(xdut.q8) v(xdut.q9)}
+set options [dict create title "* packet bench, vtune at its slow rail, trim code $code" code $code \
+    stop [format %.6g [expr {$t_data + 16 * $T}]] en [sauna::en_pwl $vdd $t_en] din $din_rail \
+    extra [list "Rforce xdut.vtune vss 10k"] save $taps]
+lassign [sauna::prepare $corner slowrail $options] rail_deck rail_data
+
+# first packet after a listening window: EN with DIN idle, then a trial's short packet
+# at the corner's own supply and temperature
+lassign [spice::pwl_chips [concat [sauna::preamble 8] [sauna::bits "11101 11101"]] \
+    [expr {$t_en + $trial::wait}] $T $vdd] din_first t_first_end
+set t_read [expr {$t_first_end + 2 * $T}]
+set options [dict create title "* packet bench, first packet after EN, trim code $code" code $code \
+    stop [format %.6g $t_read] step 50n en [sauna::en_pwl $vdd $t_en] din $din_first save {v(wake)}]
+lassign [sauna::prepare $corner firstpacket $options] first_deck first_data
+
+# the three runs are independent
+spice::run_many [list $main_deck $rail_deck $first_deck] 3
+
+set data [spice::read_data $main_data]
 set time [spice::column $data time]
 set supply [lmap i [spice::column $data i(vdd)] { expr {-$i * $vdd} }]
 
@@ -94,14 +117,7 @@ bench::figure off_nw {
 }
 bench::figure trim_code { set code }
 
-# slow rail: vtune pulled to vss through 10 kOhm from the start, every cell timed after 20 us
-set t_data 21e-6
-lassign [spice::pwl_chips [concat [sauna::preamble 8] [sauna::zeros 8]] $t_data $T $vdd] din
-set taps {v(xdut.di) v(xdut.q1) v(xdut.q2) v(xdut.q3) v(xdut.q4) v(xdut.q5) v(xdut.q6) v(xdut.q7) v(xdut.q8) v(xdut.q9)}
-set options [dict create title "* packet bench, vtune at its slow rail, trim code $code" code $code \
-    stop [format %.6g [expr {$t_data + 16 * $T}]] en [sauna::en_pwl $vdd $t_en] din $din \
-    extra [list "Rforce xdut.vtune vss 10k"] save $taps]
-set data [sauna::simulate $corner slowrail $options]
+set data [spice::read_data $rail_data]
 bench::figure max_cell_ns {
     set stages [lmap node $taps { sauna::edges $data $node $vdd }]
     set worst 0
@@ -111,14 +127,7 @@ bench::figure max_cell_ns {
     expr {$worst * 1e9}
 }
 
-# first packet after a listening window: EN with DIN idle, then a trial's short packet
-# at the corner's own supply and temperature
-lassign [spice::pwl_chips [concat [sauna::preamble 8] [sauna::bits "11101 11101"]] \
-    [expr {$t_en + $trial::wait}] $T $vdd] din t_end
-set t_read [expr {$t_end + 2 * $T}]
-set options [dict create title "* packet bench, first packet after EN, trim code $code" code $code \
-    stop [format %.6g $t_read] step 50n en [sauna::en_pwl $vdd $t_en] din $din save {v(wake)}]
-set data [sauna::simulate $corner firstpacket $options]
+set data [spice::read_data $first_data]
 bench::figure first_wake {
     set level [measure::value_at [spice::column $data time] [spice::column $data v(wake)] $t_read]
     expr {$level > $vdd / 2.0 ? 1 : 0}

@@ -6,7 +6,7 @@ source [file join [file dirname [info script]] sauna.tcl]
 namespace eval trial {
     variable t_en 1e-6
     variable wait 30e-6
-    variable jobs 2
+    variable jobs 3
     variable ready
 }
 
