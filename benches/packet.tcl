@@ -97,9 +97,13 @@ bench::figure false_wakes {
     set count
 }
 
-# the short packet
+# the short packet: WAKE must be low when it starts and high when EN falls, because a
+# WAKE latched by an earlier false wake says nothing of this packet
 bench::figure wake {
-    expr {[measure::value_at $time [spice::column $data v(wake)] $t_off] > $vdd / 2.0 ? 1 : 0}
+    set before [measure::value_at $time [spice::column $data v(wake)] $t_packet]
+    set after [measure::value_at $time [spice::column $data v(wake)] $t_off]
+    if {$before > $vdd / 2.0} { bench::note "WAKE already high when the packet starts" }
+    expr {$before < $vdd / 2.0 && $after > $vdd / 2.0 ? 1 : 0}
 }
 bench::figure wake_latency_us {
     expr {[measure::latency $wake_edges $t_packet $t_last_chip] * 1e6}

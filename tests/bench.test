@@ -67,6 +67,9 @@ test packet-7 {the supply load gives 0.3 uW listening and active, 300 nW off} {
 test packet-8 {every cell is timed at 500 ns on the slow rail} {
     near [figure $packet max_cell_ns] 500 10
 } 1
+test packet-10 {a WAKE already high before the packet is no wake} {
+    figure $packet wake
+} 0
 test packet-9 {a WAKE already high before the packet gives no latency} {
     figure $packet wake_latency_us
 } missing

@@ -85,8 +85,14 @@ signoff/sauna.limits.toml, a copy of the locked limits.
     make test     # what CI runs: netlists, the Tcl tests, the whole sign-off run
 
 `make typ` and `make trim` run a bench outside signoff through tools/standalone.tcl,
-which writes the same header and cell netlist for a corner of the limits file. The make
-targets layout, model and falsewake do not exist yet (see Open items).
+which writes the same header and cell netlist for a corner of the limits file and the
+kit's ngspice settings (set ngbehavior=hsa), which the kit's models need. The block
+benches under benches/blocks must be run from a folder whose .spiceinit holds the same
+settings. The make targets layout, model and falsewake do not exist yet (see Open items).
+
+The project needs ngspice, xschem, Tcl with tcllib, the sky130A kit under PDK_ROOT and
+`signoff`; .ci/run installs the Debian packages it can. tools/plot_lock.py, which draws
+the datasheet's lock plot, needs matplotlib.
 
 CPU_SECTION
 
