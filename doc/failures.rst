@@ -146,12 +146,25 @@ A trim trial costs far more CPU than planned
   for each of its 32 mismatch samples, is not run in the sign-off run.
 
 The trial does not discriminate the trim codes
-  At tt the trial passes at codes 0 to 7, 9 to 11, 13 and 15 and fails at 8, 12 and 14, where
-  the plan expects a passing run a few codes wide around the code that sets the preset
-  delay nearest 500 ns. Eight preamble chips of loop correction and the matcher's tolerance
-  let presets far from 500 ns decode, and the scattered failures point at decisions that
-  are marginal at this time step. The trim still picks the middle of the passing codes; the
-  cause is open.
+  In the sign-off run the trial passes at every code but 11 and 14 at tt, and at eleven and
+  eight scattered codes at ss and ff, where the plan expects a passing run a few codes wide
+  around the code that sets the preset delay nearest 500 ns. With the taps and the timer
+  chain scaled alike, a line far from 500 ns still finds two matches the right number of
+  cell delays apart in 8 preamble chips and the codes. The trim still picks the middle of
+  the passing codes; the cause is open.
+
+The loop does not lock
+  In the sign-off run Q2's lag never stays within 5 percent of a chip for 20 edges of the
+  110-chip preamble, at any corner; at tt it spans 16.8 percent of a chip over the last 20
+  preamble chips. The matcher then sees wrong taps, so the first wrong pair already raises
+  WAKE. The cause is open: candidates are the detector's decision against Q2 edges that
+  move by up to 4 percent with the data pattern (the ntrim kick), the step per edge with
+  the redrawn cell, and the trim that leaves the preset far from 500 ns.
+
+A latched WAKE counted as a wake on the packet
+  WAKE holds until en falls, so a false wake on an early wrong pair made the packet bench
+  read WAKE high at the end of the short packet and report it as a wake. The bench now
+  counts a wake only if WAKE is low when the packet starts and high when en falls.
 
 ntrim drifts after start-up
   At code 0 the unit current through ntrim overshoots to 62 nA 3 us after EN, falls to within

@@ -12,8 +12,6 @@ beta-multiplier reference on res_high_po with a 4-bit trim sets the fixed part o
 cell's current, and a transistor-level matcher with a timer chain of eleven replica cells
 decides WAKE.
 
-RESULTS_TABLE
-
 ## Block diagram
 
 ```
@@ -30,6 +28,40 @@ RESULTS_TABLE
                     ▼                  │
                     window: 11 replica delay cells
 ```
+
+## Results
+
+This first build is not functional yet. Every block exists on transistors and the whole
+macro simulates at the three sign-off corners, but the loop does not lock: Q2's lag never
+stays within 5 percent of a chip, so the matcher sees wrong taps, the first wrong pair
+already raises WAKE, and the short packet meets a WAKE that is already high. The table
+gives the figures of the sign-off run on a clean clone (`make test`, signoff run of
+2026-12-21); every figure is from the **schematic** (transistor-level leaves with estimated
+wire loads), none from the model or an extracted layout. A dash is a figure the run did
+not produce. Rows that fail stand on the pending list with their reasons.
+
+| Row | Limit | tt | slow | fast | Status |
+|---|---|---|---|---|---|
+| wake_typ, wake (packet.wake) | at least 1 | 0 | 0 | 0 | pending: WAKE already latched by a false wake |
+| reject_typ, reject (packet.false_wakes) | at most 0 | 5 | 7 | 8 | pending |
+| lock_time (packet.lock_us) | at most 80 us | – | – | – | pending: no lock |
+| loop_dither (packet.dither_pct) | at most 5 % of a chip | 16.8 | – | 29.1 | pending |
+| cell_range (packet.max_cell_ns) | at most 909 ns | 801 | 1143 | 594 | pending at slow |
+| first_packet_wake (packet.first_wake) | at least 1 | 1 | 1 | 0 | pending at fast |
+| listen_power (packet.listen_uw) | at most 0.6 uW | 0.178 | | | met |
+| listen_power_stretch | at most 0.4 uW | 0.178 | | | met, stretch |
+| active_power (packet.active_uw) | at most 8 uW | 8.96 | | | pending |
+| ref_startup (refstart.start_us) | at most 20 us | – | – | – | pending: ntrim wanders by 2 % |
+| window_4p0, window_4p4 (window.wake_*) | at most 0 | 0, 0 | | | met |
+| window_4p6, window_5p0, window_5p4 | at least 1 | 1, 1, 1 | | | met |
+| window_5p6 (window.wake_5p6) | at most 0 | 1 | | | pending: the window closes late |
+| lock_900k, lock_1100k, hold_drift, open_loop_error | see the limits | – | – | – | pending: not in the sign-off run |
+| model_lock | at most 15 % | – | – | – | pending: no model yet |
+
+Other figures of the same run (packet bench, schematic): trim code 6 at tt and slow and 7
+at fast; preset delay 463 ns at tt and 318 ns at fast; off power 7.3 nW at tt, 2.7 nW at
+slow and 29 uW at fast (unexplained, open); wake latency not meaningful while WAKE is
+already high.
 
 ## Pins
 
@@ -94,7 +126,16 @@ The project needs ngspice, xschem, Tcl with tcllib, the sky130A kit under PDK_RO
 `signoff`; .ci/run installs the Debian packages it can. tools/plot_lock.py, which draws
 the datasheet's lock plot, needs matplotlib.
 
-CPU_SECTION
+## CPU time
+
+| Run | Time | Source |
+|---|---|---|
+| one trim trial (50 us simulated) | 110 to 270 s of CPU at tt, against the plan's 8 s | the trim search at tt with eight trials sharing the eight cores |
+| one packet run at tt (352 us simulated) | about 20 to 25 minutes of CPU | the sign-off run on a clean clone |
+| the whole sign-off run of packet, refstart and window | 42 minutes, 214 CPU-minutes on eight cores | `make test` on a clean clone, tests included |
+
+The rates, hold and open-loop benches are built but not in the sign-off run: with a trim
+search of 16 such trials each, they do not fit it (signoff/pending).
 
 ## Layout of the repository
 
@@ -111,7 +152,24 @@ CPU_SECTION
 
 ## Open items
 
-OPEN_ITEMS
+signoff/pending lists every row that is not met and every part not built yet, each with
+its reason; CI prints it. In short:
+
+- The loop does not lock, so WAKE, rejection, lock time and dither fail at every corner.
+  The trim trial passes at almost every code and does not centre the preset delay.
+- The reference's trimmed current wanders by about 2 percent after start-up, so the
+  start-up row has no figure.
+- The timer window closes about 0.1 chip late (WAKE on MATCH rises 5.6 chips apart).
+- A trim trial costs 110 to 270 s of CPU, so the rates, hold and open-loop benches are not
+  in the sign-off run.
+- The delay cell's output is a static selector of its two detector outputs rather than a
+  stored latch, and its sink nodes kick ntrim by about 10 mV.
+- Not built yet: the SystemVerilog model and make model, make falsewake, the drawn core
+  and make layout, the planted faults, the runs at the crossings of the specification's
+  ranges, and the pin limits on preamble length and idle time.
+
+doc/design_review.rst maps the plan's review findings to the benches and pending rows
+that cover them, and doc/failures.rst keeps each design failure with its cause and fix.
 
 ## References
 
