@@ -32,5 +32,5 @@ trim: netlist
 test: netlist models
 	tclsh tests/all.tcl
 	signoff run signoff/sauna.toml 2>&1 | tee build/signoff.log
-	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "sign-off did not pass or stand open"; exit 1; }
 	@echo "pending (signoff/pending):"; cat signoff/pending
+	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "sign-off did not pass or stand open"; exit 1; }
