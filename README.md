@@ -34,7 +34,7 @@ decides WAKE.
 This first build is not functional yet. Every block exists on transistors and the whole
 macro simulates at the three sign-off corners, but the loop does not lock: Q2's lag never
 stays within 5 percent of a chip, so the matcher sees wrong taps, the first wrong pair
-already raises WAKE, and the short packet meets a WAKE that is already high. The table
+already raises WAKE. At tt WAKE was low again when the short packet started and rose on it, which points at a WAKE latch that does not hold; at slow and fast the packet met a WAKE that was already high. The table
 gives the figures of the sign-off run on a clean clone (`make test`, signoff run of
 2026-12-21); every figure is from the **schematic** (transistor-level leaves with estimated
 wire loads), none from the model or an extracted layout. A dash is a figure the run did
@@ -42,7 +42,7 @@ not produce. Rows that fail stand on the pending list with their reasons.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| wake_typ, wake (packet.wake) | at least 1 | 0 | 0 | 0 | pending: WAKE already latched by a false wake |
+| wake_typ, wake (packet.wake) | at least 1 | 1 | 0 | 0 | met at tt; pending at slow and fast, where WAKE is already high from a false wake |
 | reject_typ, reject (packet.false_wakes) | at most 0 | 5 | 7 | 8 | pending |
 | lock_time (packet.lock_us) | at most 80 us | – | – | – | pending: no lock |
 | loop_dither (packet.dither_pct) | at most 5 % of a chip | 16.8 | – | 29.1 | pending |
