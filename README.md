@@ -123,8 +123,8 @@ benches under benches/blocks must be run from a folder whose .spiceinit holds th
 settings. The make targets layout, model and falsewake do not exist yet (see Open items).
 
 The project needs ngspice, xschem, Tcl with tcllib, the sky130A kit under PDK_ROOT and
-`signoff`; .ci/run installs the Debian packages it can. tools/plot_lock.py, which draws
-the datasheet's lock plot, needs matplotlib.
+`signoff`; .ci/run installs the Debian packages it can. tools/plot_lock.py, which draws a
+packet run's lock plot, needs matplotlib; no plot is committed yet.
 
 ## CPU time
 
