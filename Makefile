@@ -3,7 +3,7 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CORNERS := tt ss ff
 
-.PHONY: all netlist models typ trim test
+.PHONY: all netlist models typ trim solver test
 all: netlist models
 
 netlist: $(NETLISTS)
@@ -27,6 +27,11 @@ typ: netlist
 # the product trim search at tt: the pass table and the code
 trim: netlist
 	tclsh tools/standalone.tcl tt trim/trim.tcl ngspice
+
+# the packet bench and its trim at the benches' solver settings and at reltol 1e-4 at a
+# quarter of the step, outside CI
+solver: netlist models
+	tclsh tools/solver.tcl tt
 
 # what CI runs
 test: netlist models

@@ -25,8 +25,12 @@ lappend chips {*}[sauna::zeros 30]
 set t_packet [expr {$t_en + [llength $chips] * $T}]
 lappend chips {*}[sauna::preamble 16] {*}[sauna::bits "11101 11101"]
 set t_last_chip [expr {$t_en + ([llength $chips] - 1) * $T}]
+
+# EN falls half way through a 1 chip with DIN still toggling, so every cell's ramps are
+# running when the bias goes away
 lappend chips {*}[sauna::zeros 4]
-set t_off [expr {$t_en + [llength $chips] * $T}]
+set t_off [expr {$t_en + ([llength $chips] + 6.5) * $T}]
+lappend chips {*}[sauna::preamble 10]
 set t_stop [expr {$t_off + 20e-6}]
 lassign [spice::pwl_chips $chips $t_en $T $vdd] din
 
@@ -81,6 +85,17 @@ bench::figure preset_ns {
     set first [lindex [measure::lags_between $lags $t_release [expr {$t_release + 3 * $T}]] 0]
     if {$first eq ""} { error "no Q2 edge answers a DIN edge after release" }
     expr {$first / 2.0 * 1e9}
+}
+
+# a line released with a ramp already running gives a short first Q2 edge
+bench::figure release_error_pct {
+    lassign [lrange $lags 0 1] first second
+    foreach item [list $first $second] {
+        if {$item eq "" || [lindex $item 1] eq ""} { error "a first Q2 edge after release answers no DIN edge" }
+    }
+    set first [lindex $first 2]
+    set second [lindex $second 2]
+    expr {abs($first - $second) / $second * 100.0}
 }
 
 # wrong codes, all ones and all zeros: a slot counts if WAKE is high at its end

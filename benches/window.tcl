@@ -24,9 +24,10 @@ proc window_deck {corner vtune stimulus stop save} {
         lappend lines "V$node ${node}_src 0 PWL([join $points { }])" "R$node ${node}_src $node 1k"
     }
     lappend lines "Cwake wake 0 50f" "Cte te 0 4f" "Cw9 w9 0 15f" "Cw11 w11 0 15f"
+    lassign [sauna::solver 20n] settings step
     lappend lines ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
-        "option bypass=1 reltol=3e-3" \
-        "save [join $save { }]" "tran 20n [format %.6g $stop]" \
+        "option $settings" \
+        "save [join $save { }]" "tran $step [format %.6g $stop] 0 $step" "rusage all" \
         "wrdata [file join [dict get $corner dir] DATA] [join $save { }]" ".endc" ".end"
     return [join $lines \n]
 }

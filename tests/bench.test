@@ -70,6 +70,9 @@ test packet-8 {every cell is timed at 500 ns on the slow rail} {
 test packet-10 {a WAKE already high before the packet is no wake} {
     figure $packet wake
 } 0
+test packet-11 {the first Q2 edge after release lags as the next one does} {
+    near [figure $packet release_error_pct] 0 2.0
+} 1
 test packet-9 {a WAKE already high before the packet gives no latency} {
     figure $packet wake_latency_us
 } missing

@@ -42,6 +42,9 @@ if {$corner eq ""} {
 }
 
 set dir $root/build/standalone/$corner_name/[file rootname [file tail $script]]
+if {[info exists env(SAUNA_SOLVER)] && $env(SAUNA_SOLVER) ne "bench"} {
+    append dir -$env(SAUNA_SOLVER)
+}
 file delete -force $dir
 file mkdir $dir
 

@@ -50,16 +50,30 @@ proc sauna::deck {corner options} {
     }
 
     set step [expr {[dict exists $options step] ? [dict get $options step] : "20n"}]
+    lassign [sauna::solver $step] settings step
     set data [dict get $options data]
-    # device bypass and a relative tolerance of 3e-3 take about 30 percent off a run of
-    # the macro; a trial at tt and code 7 gives the same WAKE as with the defaults
     lappend lines "" ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
-        "option bypass=1 reltol=3e-3" \
+        "option $settings" \
         "save [join [dict get $options save] { }]" \
-        "tran $step [dict get $options stop]" \
+        "tran $step [dict get $options stop] 0 $step" \
+        "rusage all" \
         "wrdata $data [join [dict get $options save] { }]" \
         ".endc" ".end"
     return [join $lines \n]
+}
+
+# Solver settings of every macro run: gear, reltol 1e-3, no device bypass, the maximum step
+# equal to the print step. SAUNA_SOLVER=tight gives the comparison settings, reltol 1e-4 at
+# a quarter of the step, which a bench's decisions must survive.
+proc sauna::solver {step} {
+    global env
+    set mode [expr {[info exists env(SAUNA_SOLVER)] ? $env(SAUNA_SOLVER) : "bench"}]
+    set seconds [spice::seconds $step]
+    switch -- $mode {
+        bench { return [list "method=gear reltol=1e-3 bypass=0" $step] }
+        tight { return [list "method=gear reltol=1e-4 bypass=0" [format %.4g [expr {$seconds / 4.0}]]] }
+        default { error "sauna: SAUNA_SOLVER '$mode' is neither bench nor tight" }
+    }
 }
 
 # EN: low, rising at t_en, optionally falling at t_off

@@ -46,7 +46,17 @@ proc spice::run {dir name deck} {
     if {$status} {
         error "spice: $name exited with an error ($output), see [file rootname $path].log"
     }
-    return [spice::check_log [file rootname $path].log]
+    set text [spice::check_log [file rootname $path].log]
+    spice::report_effort $name $text
+    return $text
+}
+
+proc spice::report_effort {name text} {
+    if {![regexp {Transient timepoints} $text]} return
+    set effort [spice::effort $text]
+    puts stderr [format "%s: %d time points, %.2f Newton iterations a point, %.1f s" $name \
+        [dict get $effort points] [expr {double([dict get $effort iterations]) / [dict get $effort points]}] \
+        [dict get $effort seconds]]
 }
 
 proc spice::write {dir name deck} {
@@ -69,11 +79,35 @@ proc spice::run_many {paths jobs} {
         exec xargs -P $jobs -n 1 sh -c {ngspice -b -o "${0%.sp}.log" "$0" > /dev/null 2>&1} < $list
     } output]
     foreach path $paths {
-        spice::check_log [file rootname $path].log
+        spice::report_effort [file tail [file rootname $path]] [spice::check_log [file rootname $path].log]
     }
     if {$status} {
         error "spice: a run of [llength $paths] exited with an error ($output)"
     }
+}
+
+# a SPICE number with an optional scale suffix, in seconds or units
+proc spice::seconds {value} {
+    array set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3}
+    if {[string is double -strict $value]} { return $value }
+    if {![regexp {^([0-9.eE+-]+)([fpnum])$} $value -> number suffix] || ![string is double -strict $number]} {
+        error "spice: '$value' is not a number"
+    }
+    expr {$number * $scale($suffix)}
+}
+
+# time points, Newton iterations and ngspice's elapsed seconds from a log's rusage report
+proc spice::effort {text} {
+    set effort {}
+    foreach {key pattern} {points {Transient timepoints = (\d+)} iterations {Transient iterations = (\d+)}
+            seconds {Total elapsed time \(seconds\) = ([0-9.eE+-]+)}} {
+        if {![regexp $pattern $text -> value]} {
+            error "spice: the log has no rusage line for $key"
+        }
+        dict set effort $key $value
+    }
+    if {[dict get $effort points] <= 0} { error "spice: the log counts no time points" }
+    return $effort
 }
 
 proc spice::text {file what} {
