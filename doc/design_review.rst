@@ -118,3 +118,103 @@ build. Rows marked pending are open items of signoff/pending.
        quantisation budget is +4 to -8 percent.
      - refseq block bench (unit current against code); tests ``tie-1`` to ``tie-4`` of
        tests/trim.test.
+
+Review of the first landing
+---------------------------
+
+The first build was reviewed as netlists and waveforms. Its findings L0 to L12 and what
+covers each of them in the present build follow. Rows marked pending are open items of
+signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - L0
+     - The matcher's latches change state with no input, and how often depends on the
+       solver settings.
+     - serious
+     - The cause is the default charge tolerance (1e-14 C), which hides the 1 to 5 fF
+       state nodes from the truncation-error control. Every bench sets chgtol=1e-16,
+       gear, reltol 1e-3 and no device bypass; the floating stack nodes of the first
+       matcher are gone in the new one.
+     - The trim trial at code 6 at the benches' settings and at reltol 1e-4 at a quarter
+       step (solver comparison in the solver document); ``make solver`` for the packet
+       bench, which is pending (``solver_packet``).
+   * - L1
+     - The detector's decision depends on the edge direction.
+     - serious
+     - Q2 is sampled by a transmission-gate latch that closes on an edge flag common to
+       both directions; flip points -7.0 and +0.15 ns.
+     - benches/blocks/logic_pd.sp and logic_pd_solver.sp at tt; corners pending
+       (``corners``).
+   * - L2
+     - The pump's down step is 1.6 times its up step.
+     - serious
+     - Sources biased while te is high and steered at the drain; down over up 0.92 to
+       1.00 at tt and 0.94 to 1.06 at ss, 0.88 to 0.93 at ff.
+     - benches/blocks/line_cp.sp, line_cp_ss.sp, line_cp_ff.sp; ff pending
+       (``pump_ff``).
+   * - L3
+     - Rising and falling delays differ by 3 to 5 percent and ntrim is kicked by 8 mV.
+     - serious
+     - Not fixed: a stored-latch cell without a cascode kicked ntrim by 24 mV and passed
+       edges with no delay, so the landed cell stays.
+     - Pending (``cell_latch``, ``ntrim_kick``, ``timer_bias``).
+   * - L4
+     - The glitch filter is timed by parasitics.
+     - serious
+     - A MIM ramp on two nbias units, reset by MATCH falling; 242 ns at tt, 207 to 303 ns
+       from ff to ss.
+     - benches/blocks/logic_matcher_timing.sp and its ss and ff copies.
+   * - L5
+     - The capture latch has no reset and WAKE is written against a keeper.
+     - serious
+     - rst clears every state node; WAKE is set by a pulse through a path that owns the
+       node.
+     - benches/blocks/logic_matcher.sp (preamble alone, wrong pairs, hold through 50 us
+       of data, clear by rst).
+   * - L6
+     - The preset moves by 16 percent each way over temperature.
+     - serious
+     - Not fixed. The threshold-referenced preset is analysed in the preset document and
+       not built; the landed cell gives 571 ns at 0 C and 408 ns at 70 C at tt.
+     - benches/blocks/line_preset.sp; pending (``preset_temperature``).
+   * - L7
+     - After EN falls with DIN active, ramps crawl and the macro draws 29 uW at ff.
+     - serious
+     - Not fixed: the landed cell's rst forces q only.
+     - packet's ``off_nw`` now drops EN with DIN toggling; pending (``power_down``).
+   * - L8
+     - rst releases the line with ramps already running.
+     - medium
+     - rst now falls about 4 ns after PRESET; the cell's rst still holds q only.
+     - packet's ``release_error_pct``; pending (``release``).
+   * - L9
+     - The reference's start-up figure was trapezoidal ringing of the probe.
+     - medium
+     - Every bench integrates with gear.
+     - refstart at codes 0 and 15 at every corner (``ref_startup``).
+   * - L10
+     - A trim trial costs 110 to 270 s of CPU.
+     - serious
+     - Not met: with the charge tolerance that resolves the latches a trial costs about
+       560 s, half of it in the timer chain.
+     - Pending (``cpu``); the packet, rates, hold and open-loop benches are out of the
+       sign-off run.
+   * - L11
+     - The trim trial passes at 14 of 16 codes.
+     - medium
+     - The trial also reads WAKE low at the end of its preamble.
+     - ``make trim`` at tt; pending (``trim_selectivity``).
+   * - L12
+     - The leaves read like netlists.
+     - minor
+     - pd, cp, matcher, seq and vpre are drawn with wires; ref, schmitt and delay_cell
+       are not redrawn yet.
+     - Reading the leaves; pending (``schematics``).

@@ -171,3 +171,75 @@ ntrim drifts after start-up
   about 2 percent by 20 us, and then creeps up by about 1 percent in 30 us while the line is
   idle. The refstart bench takes the final value at 90 to 100 us so that the creep is inside
   its window; its cause (the reference's boost latch or leakage on the ntrim line) is open.
+
+Repairs of the first landing
+----------------------------
+
+Figures in this section are from block benches under benches/blocks and from trim trials
+of the whole macro at tt, code 6, 27 C and 1.8 V, all on the schematic.
+
+Latches flipped within one time step (the solver's charge tolerance)
+  The matcher's and the detector's latches changed state within one time step with no
+  input, and how often depended on the solver. The cause is ngspice's default charge
+  tolerance of 1e-14 C, the charge of 10 fF at 1 V. The state nodes of these latches hold
+  1 to 5 fF, so the truncation-error control never saw them switch and took steps of tens
+  of ns straight across their transitions, where Newton can land in the other state. A
+  trim trial of the macro with the repaired detector, pump and matcher failed at codes 5,
+  6 and 7 with the default tolerance (launch and WAKE rose during the preamble). With the
+  first matcher the trial at code 6 failed at 1e-14, 1e-15 and 3e-16 C. At 1e-16 C it
+  passed at code 6 under the benches' settings and under reltol 1e-4 at a quarter of the
+  step, with either matcher. Every bench now sets
+  chgtol=1e-16. Device bypass saves only 14 percent once the tolerance is right and is off.
+
+Floating stack nodes in the first matcher
+  Run alone with its taps driven from a 60-chip preamble, the first matcher left the WAKE
+  set stack (wk1), the launch gate's pfet stack (l1) and the filter's timing stack (u2)
+  without a DC path all the time, and the decode stack 50 to 92 percent of the time; l1
+  jumped from 0.29 to 1.59 V within one 0.5 ns step when the arm latch flipped. The new
+  matcher clamps every stack midpoint and holds state in NOR and transmission-gate
+  latches that rst clears.
+
+Matcher races found on the way
+  The latches reopened on the fall of the filtered MATCH while the restart and set gates
+  were still enabled by it, which pulsed wrst and set WAKE with the window open for pairs
+  4.0 and 4.4 chips apart. Those gates now take NAND(MATCH, filtered MATCH), which rises as
+  soon as MATCH falls. A first launch could arm a restart, because launch rose two gate
+  delays after the filter and the arm latch closed after one; launch is now taken from the
+  filter output through two inverters. A minimum-length detector pfet made the filter
+  longer than 350 ns at ss; an L = 1 um pfet gives 207 to 303 ns from ff to ss.
+
+Detector decision moved with the edge direction
+  The first detector sampled Q2 through a weak latch and flipped 16.5 ns early after rising
+  DI edges and 83.6 ns early after falling ones. The new detector holds DI's level in a
+  latch, flags an edge by an XOR against it, and samples Q2 in a transmission-gate latch
+  that closes on the flag, so both directions meet the same gate. It flips 7.0 ns early
+  after rising and 0.15 ns late after falling edges. Two faults met on the way: a pass
+  gate driven straight from the Schmitt output let the held level flip within a 1 ns
+  step, and XOR muxes loading the latch nodes shorted them during an edge. Block inputs now
+  drive gates only and the latch outputs are buffered.
+
+Pump steps unequal
+  Switching the pump at its sources swung them by 0.55 V, which coupled into nbias and
+  stretched the down pulses to 150 ns against 96 ns up. The sources now run from bias
+  diodes of their own while te is high and are steered at the drain, between vtune and a
+  follower one gate below it, so the switch nodes no longer share charge with vtune (that
+  had made the down step grow by 40 percent from 0.4 to 0.9 V). Minimum-length logic
+  pfets leaked about 20 nA each at ff and 70 C, so the logic uses L = 0.5 um. With the
+  charge tolerance at 1e-16 C the down step is 0.92 to 1.00 times the up step at tt and
+  0.94 to 1.06 times at ss over vtune 0.4 to 0.9 V, but only 0.88 to 0.93 times at ff.
+
+Stored RS latch in the delay cell
+  A 39-transistor cell with a cross-coupled NOR latch, set and reset by starved detectors
+  that snap their own ramps, kept rising and falling delays within 1 percent alone, but in
+  a nine-cell line at a fixed vtune it passed edges with no delay at every maximum step
+  from 50 down to 5 ns and at reltol 1e-4, and moved ntrim by 24 mV peak to peak without a
+  cascode. The landed cell, a static selector of its two detectors, gave the same delays
+  within 10 ns at maximum steps of 5, 50 and 200 ns in the same line and stays in the
+  macro; the stored latch is open.
+
+A robust trial costs about 560 s of CPU
+  With the charge tolerance at 1e-16 C a trim trial of the macro takes about 17,000 time
+  points at 4.6 Newton iterations a point, 560 s at tt with the first matcher and 660 s
+  with the new one, against a budget of 10 s. The timer chain takes half of it (266 s with
+  the chain replaced by resistors). The packet bench, a trim search of 16 trials and a
+  352 us run, then needs about 5 CPU-hours a corner, which does not fit the sign-off run.

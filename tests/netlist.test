@@ -10,7 +10,8 @@ set ports {
     schmitt    {din en_i di vdd vss}
     delay_cell {in q ntrim vtune rst vdd vss}
     pd         {di q2 te rst up dn nbias vdd vss}
-    cp         {up dn preset nbias ntrim vtune vdd vss}
+    cp         {up dn te nbias vtune vdd vss}
+    vpre       {preset ntrim vtune vdd vss}
     matcher    {q1 q3 q5 q7 q9 w9 w11 rst te launch wrst wake nbias vdd vss}
 }
 

@@ -4,68 +4,89 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -200 0 0 0 {name=p1 lab=din}
-C {ipin.sym} -200 40 0 0 {name=p2 lab=en_i}
-C {opin.sym} -200 80 0 0 {name=p3 lab=di}
-C {iopin.sym} -200 120 0 0 {name=p4 lab=vdd}
-C {iopin.sym} -200 160 0 0 {name=p5 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 100 200 0 0 {name=MP1 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 120 170 0 0 {name=l1 lab=vdd}
-C {lab_pin.sym} 80 200 0 0 {name=l2 lab=din}
-C {lab_pin.sym} 120 230 0 0 {name=l3 lab=a}
-C {lab_pin.sym} 120 200 0 0 {name=l4 lab=vdd}
-T {wide p: centres low threshold} 140 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 200 0 0 {name=MP2 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 170 0 0 {name=l5 lab=a}
-C {lab_pin.sym} 380 200 0 0 {name=l6 lab=din}
-C {lab_pin.sym} 420 230 0 0 {name=l7 lab=x}
-C {lab_pin.sym} 420 200 0 0 {name=l8 lab=vdd}
-T {wide p: centres low threshold} 440 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 200 0 0 {name=MP3 W=0.42 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 720 170 0 0 {name=l9 lab=a}
-C {lab_pin.sym} 680 200 0 0 {name=l10 lab=x}
-C {lab_pin.sym} 720 230 0 0 {name=l11 lab=vss}
-C {lab_pin.sym} 720 200 0 0 {name=l12 lab=vdd}
-T {weak feedback: centres low threshold} 740 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 200 0 0 {name=MP4 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 170 0 0 {name=l13 lab=vdd}
-C {lab_pin.sym} 980 200 0 0 {name=l14 lab=en_i}
-C {lab_pin.sym} 1020 230 0 0 {name=l15 lab=x}
-C {lab_pin.sym} 1020 200 0 0 {name=l16 lab=vdd}
-T {min size: holds x high off} 1040 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 200 0 0 {name=MN1 W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1320 170 0 0 {name=l17 lab=x}
-C {lab_pin.sym} 1280 200 0 0 {name=l18 lab=din}
-C {lab_pin.sym} 1320 230 0 0 {name=l19 lab=b}
-C {lab_pin.sym} 1320 200 0 0 {name=l20 lab=vss}
-T {long l: limits crowbar} 1340 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 200 0 0 {name=MN2 W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 170 0 0 {name=l21 lab=b}
-C {lab_pin.sym} 1580 200 0 0 {name=l22 lab=din}
-C {lab_pin.sym} 1620 230 0 0 {name=l23 lab=c}
-C {lab_pin.sym} 1620 200 0 0 {name=l24 lab=vss}
-T {long l: limits crowbar} 1640 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 200 0 0 {name=MN3 W=0.42 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1920 170 0 0 {name=l25 lab=vdd}
-C {lab_pin.sym} 1880 200 0 0 {name=l26 lab=x}
-C {lab_pin.sym} 1920 230 0 0 {name=l27 lab=b}
-C {lab_pin.sym} 1920 200 0 0 {name=l28 lab=vss}
-T {weak feedback: centres high threshold} 1940 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 200 0 0 {name=MN4 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2220 170 0 0 {name=l29 lab=c}
-C {lab_pin.sym} 2180 200 0 0 {name=l30 lab=en_i}
-C {lab_pin.sym} 2220 230 0 0 {name=l31 lab=vss}
-C {lab_pin.sym} 2220 200 0 0 {name=l32 lab=vss}
-T {wide: off cuts all paths} 2240 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 400 0 0 {name=MP5 W=1.68 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 120 370 0 0 {name=l33 lab=vdd}
-C {lab_pin.sym} 80 400 0 0 {name=l34 lab=x}
-C {lab_pin.sym} 120 430 0 0 {name=l35 lab=di}
-C {lab_pin.sym} 120 400 0 0 {name=l36 lab=vdd}
-T {2x: drives line and pd} 140 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=MN5 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 370 0 0 {name=l37 lab=di}
-C {lab_pin.sym} 380 400 0 0 {name=l38 lab=x}
-C {lab_pin.sym} 420 430 0 0 {name=l39 lab=vss}
-C {lab_pin.sym} 420 400 0 0 {name=l40 lab=vss}
-T {2x: drives line and pd} 440 350 0 0 0.2 0.2 {}
+C {ipin.sym} -420 0 0 0 {name=p1 lab=din}
+C {ipin.sym} -420 40 0 0 {name=p2 lab=en_i}
+C {opin.sym} -420 80 0 0 {name=p3 lab=di}
+C {iopin.sym} -420 120 0 0 {name=p4 lab=vdd}
+C {iopin.sym} -420 160 0 0 {name=p5 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -240 0 0 {name=MP1 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -130 0 0 {name=MP2 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 240 -160 0 0 {name=MP3 W=0.42 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 680 -130 0 0 {name=MP4 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 40 0 0 {name=MN1 W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 140 0 0 {name=MN2 W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 460 60 0 0 {name=MN3 W=0.42 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 240 0 0 {name=MN4 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -100 0 0 {name=MP5 W=1.68 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 10 0 0 {name=MN5 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 20 -240 40 -240 {lab=vdd}
+N 20 -130 40 -130 {lab=vdd}
+N 20 40 40 40 {lab=vss}
+N 20 140 40 140 {lab=vss}
+N 20 240 40 240 {lab=vss}
+N 20 -320 20 -270 {lab=vdd}
+N 20 -210 20 -160 {lab=a}
+N 20 -100 20 10 {lab=x}
+N 20 70 20 110 {lab=b}
+N 20 170 20 210 {lab=c}
+N 20 270 20 320 {lab=vss}
+N -60 -240 -60 140 {lab=din}
+N -60 -240 -20 -240 {lab=din}
+N -60 -130 -20 -130 {lab=din}
+N -60 40 -20 40 {lab=din}
+N -60 140 -20 140 {lab=din}
+N -60 -45 -140 -45 {lab=din}
+N -20 240 -140 240 {lab=en_i}
+N 20 -45 880 -45 {lab=x}
+N 260 -160 280 -160 {lab=vdd}
+N 20 -190 260 -190 {lab=a}
+N 260 -130 260 320 {lab=vss}
+N 220 -45 220 -160 {lab=x}
+N 480 60 500 60 {lab=vss}
+N 20 90 480 90 {lab=b}
+N 480 30 480 -320 {lab=vdd}
+N 440 -45 440 60 {lab=x}
+N 700 -130 720 -130 {lab=vdd}
+N 700 -160 700 -320 {lab=vdd}
+N 700 -100 700 -45 {lab=x}
+N 660 -130 620 -130 {lab=en_i}
+N 920 -100 940 -100 {lab=vdd}
+N 920 10 940 10 {lab=vss}
+N 920 -130 920 -320 {lab=vdd}
+N 920 40 920 320 {lab=vss}
+N 880 -100 880 10 {lab=x}
+N 920 -70 920 -20 {lab=di}
+N 920 -45 1000 -45 {lab=di}
+N -140 -320 920 -320 {lab=vdd}
+N -140 320 920 320 {lab=vss}
+C {lab_pin.sym} 40 -240 0 1 {name=l1 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 40 -130 0 1 {name=l2 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 40 40 0 1 {name=l3 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 40 140 0 1 {name=l4 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 40 240 0 1 {name=l5 sig_type=std_logic lab=vss}
+C {lab_wire.sym} 20 -190 0 0 {name=l6 sig_type=std_logic lab=a}
+C {lab_wire.sym} 20 90 0 0 {name=l7 sig_type=std_logic lab=b}
+C {lab_wire.sym} 20 190 0 0 {name=l8 sig_type=std_logic lab=c}
+C {lab_pin.sym} -140 -45 0 0 {name=l9 sig_type=std_logic lab=din}
+C {lab_pin.sym} -140 240 0 0 {name=l10 sig_type=std_logic lab=en_i}
+C {lab_wire.sym} 60 -45 0 0 {name=l11 sig_type=std_logic lab=x}
+C {lab_pin.sym} 280 -160 0 1 {name=l12 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 500 60 0 1 {name=l13 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 720 -130 0 1 {name=l14 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 620 -130 0 0 {name=l15 sig_type=std_logic lab=en_i}
+C {lab_pin.sym} 940 -100 0 1 {name=l16 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 940 10 0 1 {name=l17 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1000 -45 0 1 {name=l18 sig_type=std_logic lab=di}
+C {lab_pin.sym} -140 -320 0 0 {name=l19 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -140 320 0 0 {name=l20 sig_type=std_logic lab=vss}
+T {wide p: centres low threshold} -264 -232 0 0 0.2 0.2 {}
+T {wide p: centres low threshold} -264 -122 0 0 0.2 0.2 {}
+T {long l: limits crowbar} -222 48 0 0 0.2 0.2 {}
+T {long l: limits crowbar} -222 148 0 0 0.2 0.2 {}
+T {wide: off cuts all paths} -234 248 0 0 0.2 0.2 {}
+T {weak feedback: centres low threshold} 270 -152 0 0 0.2 0.2 {}
+T {weak feedback: centres high threshold} 490 68 0 0 0.2 0.2 {}
+T {min size: holds x high off} 710 -122 0 0 0.2 0.2 {}
+T {2x: drives line and pd} 930 -92 0 0 0.2 0.2 {}
+T {2x: drives line and pd} 930 18 0 0 0.2 0.2 {}
+T {schmitt trigger with enable} -140 -420 0 0 0.3 0.3 {}

@@ -4,10 +4,9 @@
 
 .include ../../models/tt.spice
 .include ../../xschem/delay_cell.spice
-.include ../../xschem/cp.spice
+.include ../../xschem/vpre.spice
 .temp 27
-.option seed=1 method=gear
-.options num_threads=1
+.option seed=1
 
 .param vsupply=1.8 tstart=2u tfall=3.5u preset=1.8 rtune=1e15 vtuneset=0 rrst=0
 
@@ -16,16 +15,11 @@ vdd vdd 0 {vsupply}
 vdut vddc 0 {vsupply}
 iref vdd ntrim 25n
 xref ntrim ntrim 0 0 sky130_fd_pr__nfet_01v8 W=0.5 L=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-ibias vdd nbias 25n
-xbias nbias nbias 0 0 sky130_fd_pr__nfet_01v8 W=0.5 L=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* vtune from the pump with preset high, or from a source
+* vtune from the preset driver, or from a source
 vpre presets 0 {preset}
 rpre presets preset 10k
-vlow lows 0 0
-rup lows up 10k
-rdn lows dn 10k
-xcp up dn preset nbias ntrim vtune vdd 0 cp
+xvpre preset ntrim vtune vdd 0 vpre
 xh1 vtune 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
 xh2 vtune 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
 xh3 vtune 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
@@ -53,11 +47,12 @@ xl2 ql q 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 
 
 .control
 set num_threads=1
+option method=gear reltol=1e-3 chgtol=1e-16 bypass=0
 save in q vtune
 foreach vs 1.62 1.8 1.98
   alterparam vsupply=$vs
   reset
-  tran 2n 4.5u
+  tran 1n 4.5u 0 5n
   meas tran vpre find v(vtune) at=1.95u
   meas tran rise trig v(in) val=0.9 rise=1 targ v(q) val=0.9 rise=1
   meas tran fall trig v(in) val=0.9 fall=1 targ v(q) val=0.9 fall=1

@@ -3,26 +3,20 @@
 
 .include ../../models/tt.spice
 .include ../../xschem/delay_cell.spice
-.include ../../xschem/cp.spice
+.include ../../xschem/vpre.spice
 .include ../../../spice/window.spice
 .temp 27
-.option seed=1 method=gear
-.options num_threads=1
+.option seed=1
 
 * supplies and references
 vdd vdd 0 1.8
 iref vdd ntrim 25n
 xref ntrim ntrim 0 0 sky130_fd_pr__nfet_01v8 W=0.5 L=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-ibias vdd nbias 25n
-xbias nbias nbias 0 0 sky130_fd_pr__nfet_01v8 W=0.5 L=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* vtune held on vpre by the pump
+* vtune held on vpre by the preset driver
 vhigh highs 0 1.8
 rpre highs preset 10k
-vlow lows 0 0
-rup lows up 10k
-rdn lows dn 10k
-xcp up dn preset nbias ntrim vtune vdd 0 cp
+xvpre preset ntrim vtune vdd 0 vpre
 xh1 vtune 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
 xh2 vtune 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
 xh3 vtune 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
@@ -54,13 +48,20 @@ xl11 w11 vdd 0 load
 
 .control
 set num_threads=1
+option method=gear reltol=1e-3 chgtol=1e-16 bypass=0
 save launch w9 w11 rst vtune
-tran 2n 11.5u
+tran 1n 11.5u 0 5n
 meas tran t9_first trig v(launch) val=0.9 rise=1 targ v(w9) val=0.9 rise=1
 meas tran w11_first max v(w11) from=0.5u to=5.5u
 meas tran w11_cleared max v(w11) from=5.5u to=10.5u
 meas tran t9 trig v(launch) val=0.9 rise=2 targ v(w9) val=0.9 rise=2
-meas tran t11 trig v(launch) val=0.9 rise=2 targ v(w11) val=0.9 rise=1
-print t9_first w11_first w11_cleared t9 t11
+meas tran t11 trig v(launch) val=0.9 rise=2 targ v(w11) val=0.9 rise=2
+* in chips of a loop locked to this cell delay (two cells a chip)
+let cell9 = t9/9
+let cell11 = t11/11
+let w9_chips = t9/(2*cell11)
+let w11_chips = t11/(2*cell9)
+rusage tranpoints traniter
+print t9_first w11_first w11_cleared t9 t11 w9_chips w11_chips
 .endc
 .end

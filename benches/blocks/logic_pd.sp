@@ -1,10 +1,10 @@
 * phase detector: decision against q2 skew on both di edges, te high and low, rst
 .include ../../build/models/tt.spice
 .include ../../build/xschem/schmitt.spice
-.include /work/main/build/work/pdcp/pd_new.spice
-.include /work/main/build/work/pdcp/cp_new.spice
+.include ../../build/xschem/pd.spice
+.include ../../build/xschem/cp.spice
 .temp 27
-.option seed=1 method=gear reltol=1e-3 bypass=0
+.option seed=1 method=gear reltol=1e-3 chgtol=1e-16 bypass=0
 
 vdd vdd 0 1.8
 vcp vddc 0 1.8
@@ -95,22 +95,24 @@ set num_threads=1
 save di q2 up dn vtune i(vdd) i(vcp)
 compose tk values 2000e-9 3000e-9 4000e-9 5000e-9 6000e-9 7000e-9 8000e-9 9000e-9 10000e-9 11000e-9 12000e-9 13000e-9 14000e-9 15000e-9 16000e-9 17000e-9 18000e-9 19000e-9 20000e-9 21000e-9 22000e-9 23000e-9 24000e-9 25000e-9 26000e-9 27000e-9 28000e-9 29000e-9 30000e-9 31000e-9 32000e-9 33000e-9 34000e-9 35000e-9 36000e-9 37000e-9 38000e-9 39000e-9 40000e-9 41000e-9 42000e-9 43000e-9 44000e-9 45000e-9 46000e-9 47000e-9 48000e-9 49000e-9 50000e-9 51000e-9 52000e-9 53000e-9 54000e-9 55000e-9 56000e-9 57000e-9 58000e-9 59000e-9 60000e-9 61000e-9 62000e-9 63000e-9 64000e-9 65000e-9 66000e-9 67000e-9 68000e-9 69000e-9 70000e-9 71000e-9 72000e-9 73000e-9 74000e-9 75000e-9 76000e-9 77000e-9 78000e-9 79000e-9 80000e-9 81000e-9 82000e-9 83000e-9 84000e-9 85000e-9 86000e-9 87000e-9 88000e-9 89000e-9 90000e-9 91000e-9 92000e-9 93000e-9 94000e-9 95000e-9 96000e-9 97000e-9 98000e-9 99000e-9 100000e-9 101000e-9 102000e-9 103000e-9
 compose lev values 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0
-compose skew values -50 50 -100 -100 -95 -95 -90 -90 -85 -85 -80 -80 -75 -75 -70 -70 -65 -65 -60 -60 -55 -55 -50 -50 -45 -45 -40 -40 -35 -35 -30 -30 -25 -25 -20 -20 -15 -15 -10 -10 -5 -5 0 0 5 5 10 10 15 15 20 20 25 25 30 30 35 35 40 40 45 45 50 50 55 55 60 60 65 65 70 70 75 75 80 80 85 85 90 90 95 95 100 100 -100 -100 -50 -50 -20 -20 -5 -5 0 0 5 5 20 20 50 50 100 100
+compose skewp values 150 250 100 100 105 105 110 110 115 115 120 120 125 125 130 130 135 135 140 140 145 145 150 150 155 155 160 160 165 165 170 170 175 175 180 180 185 185 190 190 195 195 200 200 205 205 210 210 215 215 220 220 225 225 230 230 235 235 240 240 245 245 250 250 255 255 260 260 265 265 270 270 275 275 280 280 285 285 290 290 295 295 300 300 100 100 150 150 180 180 195 195 200 200 205 205 220 220 250 250 300 300
+let skew = skewp - 200
 compose tev values 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 
 * bench settings, then reltol 1e-4 at a quarter of the step
 foreach pass 1
   if $pass = 1
     option reltol=1e-3
-    tran 0.5n 104500n 0 2n
+    tran 0.25n 104500n 0 0.5n
   else
     reset
     option reltol=1e-4
-    tran 0.125n 104500n 0 0.5n
+    tran 0.0625n 104500n 0 0.125n
   end
   rusage traniter trantime
-  let ne = length(tk)
-  let dec = vector(ne)
+  let nedges = length(tk)
+  let dec = tk * 0
+  let sk = tk * 0
   let upw = 0
   let dnw = 0
   let nup = 0
@@ -118,13 +120,18 @@ foreach pass 1
   let uvs = 0
   let dvs = 0
   let k = 0
-  while k < ne
+  while k < nedges
     let t0 = tk[k] - 30n
     let t1 = tk[k] + 600n
     meas tran umax max v(up) from=$&t0 to=$&t1
     meas tran dmax max v(dn) from=$&t0 to=$&t1
     meas tran va find v(vtune) at=$&t0
     meas tran vb find v(vtune) at=$&t1
+    let q0 = tk[k] - 150n
+    let q1 = tk[k] + 150n
+    meas tran tdi when v(di)=0.9 from=$&t0 to=$&t1
+    meas tran tq2 when v(q2)=0.9 from=$&q0 to=$&q1
+    let sk[k] = (tq2 - tdi) * 1e9
     let dec[k] = 0
     if umax > 0.9
       let dec[k] = 1
@@ -147,10 +154,14 @@ foreach pass 1
     end
     let k = k + 1
   end
-  echo "pass $pass: edge, di level, q2 skew ns, te, decision (1 up, -1 dn, 0 none, 2 both)"
+  echo "pass $pass: edge, di level, q2 lag behind di ns, te, decision (1 up, -1 dn, 0 none, 2 both)"
   let k = 0
-  while k < ne
-    echo "$&k $&lev[$&k] $&skew[$&k] $&tev[$&k] $&dec[$&k]"
+  while k < nedges
+    let x1 = lev[k]
+    let x2 = sk[k]
+    let x3 = tev[k]
+    let x4 = dec[k]
+    echo "$&k $&x1 $&x2 $&x3 $&x4"
     let k = k + 1
   end
 
@@ -159,25 +170,25 @@ foreach pass 1
     let flips = 0
     let prev = -1
     let flip = 0
+    let last = -200
     let k = 2
     while k < 84
       if lev[k] = $dir
         if dec[k] <> prev
           let flips = flips + 1
-          let flip = skew[k] - 2.5
+          let flip = (sk[k] + last) / 2
           let prev = dec[k]
         end
+        let last = sk[k]
       end
       let k = k + 1
     end
-    * a first dn counts as no flip
-    let flips = flips - 1
     echo "flip_ns_$dir = $&flip"
     echo "flips_$dir = $&flips"
   end
   let bad = 0
   let k = 0
-  while k < ne
+  while k < nedges
     if tev[k] = 0
       if dec[k] <> 0
         let bad = bad + 1

@@ -2,7 +2,7 @@
 .include ../../build/models/tt.spice
 .include ../../build/xschem/schmitt.spice
 .temp 27
-.option seed=1 method=gear trtol=1
+.option seed=1 method=gear trtol=1 chgtol=1e-16
 
 .subckt loadinv a vdd vss
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35 sa=0 sb=0 sd=0

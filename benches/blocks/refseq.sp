@@ -1,7 +1,9 @@
-* ref and seq start-up, trim codes 0 7 15, tt 27 C 1.8 V
-.include ../../build/models/tt.spice
-.include ../../build/xschem/ref.spice
-.include ../../build/xschem/seq.spice
+* ref and seq start-up, trim codes 0 7 15, 27 C 1.8 V
+* run from build/work/<name>: ngspice -b ../../../benches/blocks/refseq.sp
+* for ss, include ss.spice instead of tt.spice
+.include ../../models/tt.spice
+.include ../../xschem/ref.spice
+.include ../../xschem/seq.spice
 .temp 27
 .option seed=1
 
@@ -38,6 +40,7 @@ xub mb nbias vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=2 nf=1 ad=0.145 as=0.145 pd
 
 .control
 set num_threads=1
+option method=gear reltol=1e-3 chgtol=1e-16 bypass=0
 save v(en) v(ntrim) v(preset) v(rst) i(vdd) i(vmt) i(vmb)
 foreach code 0 7 15
   let b = $code
@@ -49,13 +52,15 @@ foreach code 0 7 15
   alter vb2 dc = 1.8*bit2
   alter vb1 dc = 1.8*bit1
   alter vb0 dc = 1.8*bit0
-  tran 20n 40u
+  tran 5n 40u 0 20n
   meas tran ten when v(en)=0.9 rise=1
   meas tran vfin avg v(ntrim) from=38u to=40u
   let err = abs(v(ntrim) - vfin) / vfin
   meas tran tset when err=0.02 cross=last
   meas tran tpre when v(preset)=0.9 fall=1
   meas tran trst when v(rst)=0.9 fall=1
+  meas tran vpre_fall find v(ntrim) when v(preset)=0.9 fall=1
+  let err_at_preset_pct = 100*abs(vpre_fall - vfin)/vfin
   meas tran it avg i(vmt) from=38u to=40u
   meas tran ib avg i(vmb) from=38u to=40u
   meas tran ilisten avg i(vdd) from=38u to=40u
@@ -63,14 +68,15 @@ foreach code 0 7 15
   let start_us = (tset - ten) * 1e6
   let preset_us = (tpre - ten) * 1e6
   let rst_us = (trst - ten) * 1e6
+  let rst_lag_ns = (trst - tpre) * 1e9
   let it_na = -it * 1e9
   let ib_na = -ib * 1e9
   let ilisten_na = -ilisten * 1e9
   let ioff_na = -ioff * 1e9
   let margin_us = preset_us - start_us
-  print start_us preset_us margin_us rst_us it_na ib_na ilisten_na ioff_na
+  print start_us preset_us margin_us rst_lag_ns err_at_preset_pct it_na ib_na ilisten_na ioff_na
+  rusage tranpoints traniter
   echo code $code
-  wrdata refseq_code_$code v(ntrim) v(preset)
 end
 quit
 .endc

@@ -1,7 +1,8 @@
 * ref trim sweep, all 16 codes after start-up, tt 27 C 1.8 V
-.include ../../build/models/tt.spice
-.include ../../build/xschem/ref.spice
-.include ../../build/xschem/seq.spice
+* run from build/work/<name>: ngspice -b ../../../benches/blocks/refseq_codes.sp
+.include ../../models/tt.spice
+.include ../../xschem/ref.spice
+.include ../../xschem/seq.spice
 .temp 27
 .option seed=1
 
@@ -34,8 +35,9 @@ xut mt ntrim vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=2 nf=1 ad=0.145 as=0.145 pd
 
 .control
 set num_threads=1
+option method=gear reltol=1e-3 chgtol=1e-16 bypass=0
 save i(vmt)
-tran 50n 180u
+tran 20n 180u 0 50n
 let k = 0
 let icode = vector(16)
 while k < 16

@@ -70,8 +70,8 @@ proc sauna::solver {step} {
     set mode [expr {[info exists env(SAUNA_SOLVER)] ? $env(SAUNA_SOLVER) : "bench"}]
     set seconds [spice::seconds $step]
     switch -- $mode {
-        bench { return [list "method=gear reltol=1e-3 bypass=0" $step] }
-        tight { return [list "method=gear reltol=1e-4 bypass=0" [format %.4g [expr {$seconds / 4.0}]]] }
+        bench { return [list "method=gear reltol=1e-3 chgtol=1e-16 bypass=0" $step] }
+        tight { return [list "method=gear reltol=1e-4 chgtol=1e-16 bypass=0" [format %.4g [expr {$seconds / 4.0}]]] }
         default { error "sauna: SAUNA_SOLVER '$mode' is neither bench nor tight" }
     }
 }

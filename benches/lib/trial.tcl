@@ -7,7 +7,8 @@ source [file join [file dirname [info script]] sauna.tcl]
 namespace eval trial {
     variable t_en 1e-6
     variable wait 30e-6
-    variable jobs 3
+    # trials run a few at a time; SAUNA_JOBS sets how many
+    variable jobs [expr {[info exists ::env(SAUNA_JOBS)] ? $::env(SAUNA_JOBS) : 3}]
     variable ready
 }
 

@@ -1,0 +1,90 @@
+Solver settings
+===============
+
+Every bench of the macro and every block bench runs ngspice with gear integration,
+reltol 1e-3, a charge tolerance of 1e-16 C and no device bypass, with the maximum step
+equal to the print step. The charge tolerance matters most. Its default of 1e-14 C is the
+charge of 10 fF at 1 V, while the state nodes of the matcher's and the detector's latches
+hold 1 to 5 fF, so with the default the truncation-error control never sees those nodes
+switch. It then steps tens of ns across a latch's transition, and Newton can land in the
+other state. This is how the first build's WAKE latch changed state with no input.
+
+A decision of a bench counts only if it comes out the same at the tight settings, reltol
+1e-4 at a quarter of the maximum step with the same charge tolerance and no bypass.
+SAUNA_SOLVER=tight selects them in every macro bench, and ``make solver`` runs the packet
+bench, with its trim search, both ways and compares its wake, false-wake count, trim code,
+lock time (within 2 us) and pass table.
+
+Comparison
+----------
+
+One trim trial at tt, code 6, 1.8 V and 27 C, with the detector, pump and matcher of this
+build and the landed delay cell (a scratch deck of the trial that the trim runs, at a
+50 ns step):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Matcher
+     - Settings
+     - WAKE low after the preamble, high after the codes
+     - Time points
+     - Newton iterations a point
+     - CPU (s)
+   * - redrawn
+     - benches' (chgtol 1e-16)
+     - yes
+     - 17,299
+     - 4.63
+     - 657
+   * - redrawn
+     - tight
+     - yes
+     - 51,483
+     - 3.22
+     - 1,449
+   * - first
+     - benches' (chgtol 1e-16)
+     - yes
+     - 17,475
+     - 4.55
+     - 557
+   * - first
+     - tight
+     - yes
+     - 49,477
+     - 3.22
+     - 1,301
+   * - first
+     - chgtol 3e-16
+     - no
+     - 14,511
+     - 5.64
+     - 611
+   * - first
+     - chgtol 1e-15
+     - no
+     - 11,238
+     - 7.25
+     - 665
+   * - first
+     - default chgtol (1e-14)
+     - no
+     - 6,123
+     - 10.85
+     - 574
+   * - first
+     - chgtol 1e-16 with device bypass
+     - yes
+     - 17,348
+     - 4.66
+     - 481
+
+With the default charge tolerance the redrawn matcher also failed the trial at codes 5, 6
+and 7 (launch and WAKE rose during the preamble). The packet bench has not been compared
+yet, because each of its runs costs hours of CPU.
+
+The nine-cell line alone (landed cell, fixed vtune, an ideal 25 nA bias, 26 chips with
+runs) gave the same delays within 10 ns at maximum steps of 5, 50 and 200 ns with
+chgtol 1e-16 and at 5 and 50 ns with the default, so the line is not what needs the
+tolerance.

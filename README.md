@@ -31,37 +31,45 @@ decides WAKE.
 
 ## Results
 
-This first build is not functional yet. Every block exists on transistors and the whole
-macro simulates at the three sign-off corners, but the loop does not lock: Q2's lag never
-stays within 5 percent of a chip, so the matcher sees wrong taps, the first wrong pair
-already raises WAKE. At tt WAKE was low again when the short packet started and rose on it, which points at a WAKE latch that does not hold; at slow and fast the packet met a WAKE that was already high. The table
-gives the figures of the sign-off run on a clean clone (`make test`, signoff run of
-2026-12-21); every figure is from the **schematic** (transistor-level leaves with estimated
-wire loads), none from the model or an extracted layout. A dash is a figure the run did
-not produce. Rows that fail stand on the pending list with their reasons.
+This build is not signed off, and the whole macro is not yet shown working in the sign-off
+run. The detector and the pump are redrawn, the VPRE replica and the preset driver have a
+leaf of their own (vpre), and rst now falls a little after PRESET. Every bench runs with a
+charge tolerance of 1e-16 C, without which the latches of the detector and matcher changed
+state within one time step (doc/solver.rst). At that tolerance a trim trial of the macro
+costs about 560 to 660 s of CPU at tt, so the packet bench, a trim search of 16 trials and
+a 352 us run at each corner, needs about 5 CPU-hours a corner and is not in the sign-off
+run; neither are rates, hold and open-loop. Its rows stand on the pending list, and the
+figures of the first landing's packet runs are withdrawn because they came from settings
+under which the latches flipped by themselves.
 
-| Row | Limit | tt | slow | fast | Status |
-|---|---|---|---|---|---|
-| wake_typ, wake (packet.wake) | at least 1 | 1 | 0 | 0 | met at tt; pending at slow and fast, where WAKE is already high from a false wake |
-| reject_typ, reject (packet.false_wakes) | at most 0 | 5 | 7 | 8 | pending |
-| lock_time (packet.lock_us) | at most 80 us | – | – | – | pending: no lock |
-| loop_dither (packet.dither_pct) | at most 5 % of a chip | 16.8 | – | 29.1 | pending |
-| cell_range (packet.max_cell_ns) | at most 909 ns | 801 | 1143 | 594 | pending at slow |
-| first_packet_wake (packet.first_wake) | at least 1 | 1 | 1 | 0 | pending at fast |
-| listen_power (packet.listen_uw) | at most 0.6 uW | 0.178 | | | met |
-| listen_power_stretch | at most 0.4 uW | 0.178 | | | met, stretch |
-| active_power (packet.active_uw) | at most 8 uW | 8.96 | | | pending |
-| ref_startup (refstart.start_us) | at most 20 us | – | – | – | pending: ntrim wanders by 2 % |
-| window_4p0, window_4p4 (window.wake_*) | at most 0 | 0, 0 | | | met |
-| window_4p6, window_5p0, window_5p4 | at least 1 | 1, 1, 1 | | | met |
-| window_5p6 (window.wake_5p6) | at most 0 | 1 | | | pending: the window closes late |
-| lock_900k, lock_1100k, hold_drift, open_loop_error | see the limits | – | – | – | pending: not in the sign-off run |
-| model_lock | at most 15 % | – | – | – | pending: no model yet |
+The sign-off run judges the reference start-up and the timer window. All figures below are
+from the **schematic** (transistor-level leaves with estimated wire loads), none from the
+model or an extracted layout.
 
-Other figures of the same run (packet bench, schematic): trim code 6 at tt and slow and 7
-at fast; preset delay 463 ns at tt and 318 ns at fast; off power 7.3 nW at tt, 2.7 nW at
-slow and 29 uW at fast (unexplained, open); wake latency not meaningful while WAKE is
-already high.
+| Row | Limit | tt | Source | Status |
+|---|---|---|---|---|
+| ref_startup (refstart.start_us) | at most 20 us | 22.6 (code 15; 9.0 at code 0) | refstart at tt outside CI | pending |
+| window_4p0 | no WAKE | WAKE | window bench at tt outside CI | pending |
+| window_4p4, window_4p6, window_5p0, window_5p4 | as named | met | window bench at tt outside CI | met |
+| window_5p6 | no WAKE | WAKE | window bench at tt outside CI | pending |
+| every packet, rates, hold and open-loop row | see the limits | not run | | pending (cpu) |
+
+The sign-off run of this build on a clean clone was not made before the build was
+submitted; the figures above are from the same benches run at tt alone.
+
+Block benches at tt, 27 C and 1.8 V (benches/blocks, schematic, chgtol 1e-16):
+
+| Block | Figure | Value |
+|---|---|---|
+| pd | flip point after rising and falling DI edges (q2 lag against one chip) | -7.0 and +0.15 ns, one flip each, no pulse with te low |
+| cp | down step over up step at vtune 0.4, 0.6 and 0.9 V, tt / ss / ff | 0.92, 0.95, 1.00 / 0.94, 1.01, 1.06 / 0.88, 0.88, 0.93 |
+| cp | up step and charge per decision at tt | 1.27 mV, 5.2 fC, 98 ns pulses |
+| delay_cell, ref, vpre | preset delay at code 6: 27 C, 0 C, 70 C, 1.62 V, 1.98 V | 494, 571, 408, 533, 465 ns |
+| delay_cell, ref, vpre | d_max/d_pre at code 6, 27 C | 1.48 |
+
+A trim trial at tt and code 6 (the trial that the trim runs, outside CI) wakes with WAKE
+low after its preamble at the benches' settings and at reltol 1e-4 at a quarter of the step.
+`make trim` at tt did not complete with this build (see signoff/pending).
 
 ## Pins
 
