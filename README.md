@@ -138,9 +138,9 @@ packet run's lock plot, needs matplotlib; no plot is committed yet.
 
 | Run | Time | Source |
 |---|---|---|
-| one trim trial (50 us simulated) | 110 to 270 s of CPU at tt, against the plan's 8 s | the trim search at tt with eight trials sharing the eight cores |
-| one packet run at tt (352 us simulated) | about 20 to 25 minutes of CPU | the sign-off run on a clean clone |
-| the whole sign-off run of packet, refstart and window | 42 minutes, 214 CPU-minutes on eight cores | `make test` on a clean clone, tests included |
+| one trim trial (50 us simulated) | 557 s (first matcher) and 657 s (redrawn matcher) at tt and code 6, chgtol 1e-16 | one trial deck each, outside CI, other runs sharing the cores |
+| one packet run at tt (352 us simulated) | not run with this build; about 2 CPU-hours estimated from the trial | estimate, not a measurement |
+| the whole sign-off run (refstart and window) | not measured: the clean-clone run was not made before submission | window alone took 16.5 minutes and refstart 4.4 minutes at tt, outside CI |
 
 The rates, hold and open-loop benches are built but not in the sign-off run: with a trim
 search of 16 such trials each, they do not fit it (signoff/pending).
