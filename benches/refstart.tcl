@@ -13,7 +13,7 @@ set worst ""
 foreach code {0 15} {
     set options [dict create title "* refstart bench, trim code $code" code $code \
         stop [format %.6g $t_stop] en [sauna::en_pwl $vdd $t_en] din {0 0 1 0} \
-        extra [list $probe "Vprobe probe_d 0 0.9"] save {v(en) i(vprobe)}]
+        extra [list $probe "Vprobe probe_d 0 0.9"] save {v(en) i(vprobe) v(xdut.preset)}]
     set data [sauna::simulate $corner code$code $options]
     set time [spice::column $data time]
     set current [lmap i [spice::column $data i(vprobe)] { expr {-$i} }]
@@ -28,9 +28,19 @@ foreach code {0 15} {
     if {$settled eq "" || $settled > $t_stop - 10e-6} {
         error "refstart: ntrim not settled at code $code"
     }
-    set start [expr {($settled - [sauna::first_edge $data v(en) $vdd 1]) * 1e6}]
+    set t_on [sauna::first_edge $data v(en) $vdd 1]
+    set start [expr {($settled - $t_on) * 1e6}]
     bench::note [format "code %d: unit current %.3g nA, within 2 percent %.3g us after EN" \
         $code [expr {$final * 1e9}] $start]
+
+    # the bias must be settled when PRESET releases the line
+    set t_release [sauna::first_edge $data v(xdut.preset) $vdd -1 $t_on]
+    set error 0.0
+    foreach t $time i $current {
+        if {$t >= $t_release} { set error [expr {100.0 * ($i - $final) / $final}]; break }
+    }
+    bench::note [format "code %d: PRESET falls %.3g us after EN, unit current %+.2g percent from final" \
+        $code [expr {($t_release - $t_on) * 1e6}] $error]
     if {$worst eq "" || $start > $worst} { set worst $start }
 }
 bench::figure start_us { set worst }

@@ -5,7 +5,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 
 # ports of the leaves as the SPICE levels above instantiate them
 set ports {
-    ref        {en_i trim[3] trim[2] trim[1] trim[0] nbias ntrim vdd vss}
+    ref        {en_i trim[3] trim[2] trim[1] trim[0] nbias ntrim ntimer vdd vss}
     seq        {en ntrim en_i preset rst vdd vss}
     schmitt    {din en_i di vdd vss}
     delay_cell {in q ntrim vtune rst vdd vss}

@@ -8,8 +8,9 @@ C {ipin.sym} -400 60 0 0 {name=p1 lab=en_i}
 C {ipin.sym} -400 120 0 0 {name=p2 lab=trim[3:0]}
 C {iopin.sym} -400 180 0 0 {name=p3 lab=nbias}
 C {iopin.sym} -400 240 0 0 {name=p4 lab=ntrim}
-C {iopin.sym} -400 300 0 0 {name=p5 lab=vdd}
-C {iopin.sym} -400 360 0 0 {name=p6 lab=vss}
+C {iopin.sym} -400 300 0 0 {name=p7 lab=ntimer}
+C {iopin.sym} -400 360 0 0 {name=p5 lab=vdd}
+C {iopin.sym} -400 420 0 0 {name=p6 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 240 -300 0 1 {name=M1 W=33.2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -300 0 0 {name=M2 W=33.2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 240 -100 0 1 {name=M3 W=0.5 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -256,8 +257,8 @@ N 4800 -80 4800 200 {lab=done}
 N 4800 200 4200 200 {lab=done}
 N 4200 200 4200 -180 {lab=done}
 N 4200 -180 4280 -180 {lab=done}
-N -240 -480 4720 -480 {lab=vdd}
-N -240 480 4720 480 {lab=vss}
+N -240 -480 7820 -480 {lab=vdd}
+N -240 480 7820 480 {lab=vss}
 C {lab_pin.sym} -60 -120 0 1 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -60 40 0 1 {name=l2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -240 -40 0 0 {name=l3 sig_type=std_logic lab=en_i}
@@ -432,3 +433,222 @@ T {min: precharge} 4510 -348 0 0 0.2 0.2 {}
 T {long l: low crowbar} 4730 -208 0 0 0.2 0.2 {}
 T {long l: low crowbar} 4730 30 0 0 0.2 0.2 {}
 T {trim done detector} 4200 -580 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5700 170 0 0 {name=M47 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 5300 -170 0 0 {name=M48 W=20.0 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 5540 -400 0 0 {name=M49 W=0.5 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 5540 -170 0 0 {name=M50 W=2 L=2.34 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 5780 -400 0 0 {name=M51 W=0.5 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 5780 -170 0 0 {name=M52 W=2 L=1.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 6020 -400 0 0 {name=M53 W=0.5 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 6020 -170 0 0 {name=M54 W=3.181 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 6260 -400 0 0 {name=M55 W=0.5 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 6260 -170 0 0 {name=M56 W=13.664 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 6500 -400 0 0 {name=M57 W=0.5 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 6500 -290 0 0 {name=M58 W=0.5 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 6500 -170 0 0 {name=M59 W=2 L=1.04 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 6740 -400 0 0 {name=M60 W=0.5 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 6740 -290 0 0 {name=M61 W=0.5 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 6740 -170 0 0 {name=M62 W=2 L=1.57 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 6980 -400 0 0 {name=M63 W=0.5 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 6980 -290 0 0 {name=M64 W=0.5 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 6980 -170 0 0 {name=M65 W=2 L=3.05 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 7220 -400 0 0 {name=M66 W=0.5 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 7220 -290 0 0 {name=M67 W=0.5 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 7220 -170 0 0 {name=M68 W=2 L=2.36 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 7460 -400 0 0 {name=M69 W=0.5 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 7460 -290 0 0 {name=M70 W=0.5 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 7460 -170 0 0 {name=M71 W=2 L=4.22 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 5420 170 0 0 {name=M72 W=0.5 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 7700 -170 0 0 {name=M73 W=6 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 7700 0 0 0 {name=M74 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 5320 -170 5340 -170 {lab=vdd}
+N 5320 -200 5320 -480 {lab=vdd}
+N 5280 -170 5280 -90 {lab=pg}
+N 5320 -140 5320 60 {lab=ntimer}
+N 5560 -400 5580 -400 {lab=vdd}
+N 5560 -430 5560 -480 {lab=vdd}
+N 5520 -400 5490 -400 {lab=trim[0]}
+N 5560 -170 5580 -170 {lab=vdd}
+N 5560 -370 5560 -200 {lab=g0s0}
+N 5520 -170 5520 -90 {lab=pg}
+N 5560 -140 5560 60 {lab=ntimer}
+N 5800 -400 5820 -400 {lab=vdd}
+N 5800 -430 5800 -480 {lab=vdd}
+N 5760 -400 5730 -400 {lab=trim[1]}
+N 5800 -170 5820 -170 {lab=vdd}
+N 5800 -370 5800 -200 {lab=g1s0}
+N 5760 -170 5760 -90 {lab=pg}
+N 5800 -140 5800 60 {lab=ntimer}
+N 6040 -400 6060 -400 {lab=vdd}
+N 6040 -430 6040 -480 {lab=vdd}
+N 6000 -400 5970 -400 {lab=trim[2]}
+N 6040 -170 6060 -170 {lab=vdd}
+N 6040 -370 6040 -200 {lab=g2s0}
+N 6000 -170 6000 -90 {lab=pg}
+N 6040 -140 6040 60 {lab=ntimer}
+N 6280 -400 6300 -400 {lab=vdd}
+N 6280 -430 6280 -480 {lab=vdd}
+N 6240 -400 6210 -400 {lab=trim[3]}
+N 6280 -170 6300 -170 {lab=vdd}
+N 6280 -370 6280 -200 {lab=g3s0}
+N 6240 -170 6240 -90 {lab=pg}
+N 6280 -140 6280 60 {lab=ntimer}
+N 6520 -400 6540 -400 {lab=vdd}
+N 6520 -430 6520 -480 {lab=vdd}
+N 6480 -400 6450 -400 {lab=trim[2]}
+N 6520 -290 6540 -290 {lab=vdd}
+N 6480 -290 6450 -290 {lab=trim[3]}
+N 6520 -370 6520 -320 {lab=g4s0}
+N 6520 -170 6540 -170 {lab=vdd}
+N 6520 -260 6520 -200 {lab=g4s1}
+N 6480 -170 6480 -90 {lab=pg}
+N 6520 -140 6520 60 {lab=ntimer}
+N 6760 -400 6780 -400 {lab=vdd}
+N 6760 -430 6760 -480 {lab=vdd}
+N 6720 -400 6690 -400 {lab=trim[1]}
+N 6760 -290 6780 -290 {lab=vdd}
+N 6720 -290 6690 -290 {lab=trim[3]}
+N 6760 -370 6760 -320 {lab=g5s0}
+N 6760 -170 6780 -170 {lab=vdd}
+N 6760 -260 6760 -200 {lab=g5s1}
+N 6720 -170 6720 -90 {lab=pg}
+N 6760 -140 6760 60 {lab=ntimer}
+N 7000 -400 7020 -400 {lab=vdd}
+N 7000 -430 7000 -480 {lab=vdd}
+N 6960 -400 6930 -400 {lab=trim[1]}
+N 7000 -290 7020 -290 {lab=vdd}
+N 6960 -290 6930 -290 {lab=trim[2]}
+N 7000 -370 7000 -320 {lab=g6s0}
+N 7000 -170 7020 -170 {lab=vdd}
+N 7000 -260 7000 -200 {lab=g6s1}
+N 6960 -170 6960 -90 {lab=pg}
+N 7000 -140 7000 60 {lab=ntimer}
+N 7240 -400 7260 -400 {lab=vdd}
+N 7240 -430 7240 -480 {lab=vdd}
+N 7200 -400 7170 -400 {lab=trim[0]}
+N 7240 -290 7260 -290 {lab=vdd}
+N 7200 -290 7170 -290 {lab=trim[3]}
+N 7240 -370 7240 -320 {lab=g7s0}
+N 7240 -170 7260 -170 {lab=vdd}
+N 7240 -260 7240 -200 {lab=g7s1}
+N 7200 -170 7200 -90 {lab=pg}
+N 7240 -140 7240 60 {lab=ntimer}
+N 7480 -400 7500 -400 {lab=vdd}
+N 7480 -430 7480 -480 {lab=vdd}
+N 7440 -400 7410 -400 {lab=trim[0]}
+N 7480 -290 7500 -290 {lab=vdd}
+N 7440 -290 7410 -290 {lab=trim[2]}
+N 7480 -370 7480 -320 {lab=g8s0}
+N 7480 -170 7500 -170 {lab=vdd}
+N 7480 -260 7480 -200 {lab=g8s1}
+N 7440 -170 7440 -90 {lab=pg}
+N 7480 -140 7480 60 {lab=ntimer}
+N 7720 -170 7740 -170 {lab=vdd}
+N 7720 0 7740 0 {lab=vdd}
+N 7720 -200 7720 -480 {lab=vdd}
+N 7680 -170 7680 -90 {lab=pg}
+N 7720 -140 7720 -30 {lab=h2}
+N 7680 0 7640 0 {lab=done}
+N 7720 30 7720 60 {lab=ntimer}
+N 5240 -90 7680 -90 {lab=pg}
+N 5320 60 7800 60 {lab=ntimer}
+N 5440 170 5460 170 {lab=vss}
+N 5440 140 5440 60 {lab=ntimer}
+N 5440 200 5440 480 {lab=vss}
+N 5400 170 5380 170 {lab=ntimer}
+N 5380 170 5380 110 {lab=ntimer}
+N 5380 110 5440 110 {lab=ntimer}
+N 5720 170 5740 170 {lab=vss}
+N 5720 140 5720 60 {lab=ntimer}
+N 5720 200 5720 480 {lab=vss}
+N 5680 170 5640 170 {lab=en_b}
+C {lab_pin.sym} 5340 -170 0 1 {name=l116 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 5580 -400 0 1 {name=l117 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 5490 -400 0 0 {name=l118 sig_type=std_logic lab=trim[0]}
+C {lab_wire.sym} 5560 -350 0 0 {name=l119 sig_type=std_logic lab=g0s0}
+C {lab_pin.sym} 5580 -170 0 1 {name=l120 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 5820 -400 0 1 {name=l121 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 5730 -400 0 0 {name=l122 sig_type=std_logic lab=trim[1]}
+C {lab_wire.sym} 5800 -350 0 0 {name=l123 sig_type=std_logic lab=g1s0}
+C {lab_pin.sym} 5820 -170 0 1 {name=l124 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 6060 -400 0 1 {name=l125 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 5970 -400 0 0 {name=l126 sig_type=std_logic lab=trim[2]}
+C {lab_wire.sym} 6040 -350 0 0 {name=l127 sig_type=std_logic lab=g2s0}
+C {lab_pin.sym} 6060 -170 0 1 {name=l128 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 6300 -400 0 1 {name=l129 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 6210 -400 0 0 {name=l130 sig_type=std_logic lab=trim[3]}
+C {lab_wire.sym} 6280 -350 0 0 {name=l131 sig_type=std_logic lab=g3s0}
+C {lab_pin.sym} 6300 -170 0 1 {name=l132 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 6540 -400 0 1 {name=l133 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 6450 -400 0 0 {name=l134 sig_type=std_logic lab=trim[2]}
+C {lab_wire.sym} 6520 -350 0 0 {name=l135 sig_type=std_logic lab=g4s0}
+C {lab_pin.sym} 6540 -290 0 1 {name=l136 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 6450 -290 0 0 {name=l137 sig_type=std_logic lab=trim[3]}
+C {lab_wire.sym} 6520 -240 0 0 {name=l138 sig_type=std_logic lab=g4s1}
+C {lab_pin.sym} 6540 -170 0 1 {name=l139 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 6780 -400 0 1 {name=l140 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 6690 -400 0 0 {name=l141 sig_type=std_logic lab=trim[1]}
+C {lab_wire.sym} 6760 -350 0 0 {name=l142 sig_type=std_logic lab=g5s0}
+C {lab_pin.sym} 6780 -290 0 1 {name=l143 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 6690 -290 0 0 {name=l144 sig_type=std_logic lab=trim[3]}
+C {lab_wire.sym} 6760 -240 0 0 {name=l145 sig_type=std_logic lab=g5s1}
+C {lab_pin.sym} 6780 -170 0 1 {name=l146 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 7020 -400 0 1 {name=l147 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 6930 -400 0 0 {name=l148 sig_type=std_logic lab=trim[1]}
+C {lab_wire.sym} 7000 -350 0 0 {name=l149 sig_type=std_logic lab=g6s0}
+C {lab_pin.sym} 7020 -290 0 1 {name=l150 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 6930 -290 0 0 {name=l151 sig_type=std_logic lab=trim[2]}
+C {lab_wire.sym} 7000 -240 0 0 {name=l152 sig_type=std_logic lab=g6s1}
+C {lab_pin.sym} 7020 -170 0 1 {name=l153 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 7260 -400 0 1 {name=l154 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 7170 -400 0 0 {name=l155 sig_type=std_logic lab=trim[0]}
+C {lab_wire.sym} 7240 -350 0 0 {name=l156 sig_type=std_logic lab=g7s0}
+C {lab_pin.sym} 7260 -290 0 1 {name=l157 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 7170 -290 0 0 {name=l158 sig_type=std_logic lab=trim[3]}
+C {lab_wire.sym} 7240 -240 0 0 {name=l159 sig_type=std_logic lab=g7s1}
+C {lab_pin.sym} 7260 -170 0 1 {name=l160 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 7500 -400 0 1 {name=l161 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 7410 -400 0 0 {name=l162 sig_type=std_logic lab=trim[0]}
+C {lab_wire.sym} 7480 -350 0 0 {name=l163 sig_type=std_logic lab=g8s0}
+C {lab_pin.sym} 7500 -290 0 1 {name=l164 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 7410 -290 0 0 {name=l165 sig_type=std_logic lab=trim[2]}
+C {lab_wire.sym} 7480 -240 0 0 {name=l166 sig_type=std_logic lab=g8s1}
+C {lab_pin.sym} 7500 -170 0 1 {name=l167 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 7740 -170 0 1 {name=l168 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 7740 0 0 1 {name=l169 sig_type=std_logic lab=vdd}
+C {lab_wire.sym} 7720 -70 0 0 {name=l170 sig_type=std_logic lab=h2}
+C {lab_pin.sym} 7640 0 0 0 {name=l171 sig_type=std_logic lab=done}
+C {lab_pin.sym} 5240 -90 0 0 {name=l172 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 7800 60 0 1 {name=l173 sig_type=std_logic lab=ntimer}
+C {lab_pin.sym} 5460 170 0 1 {name=l174 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 5740 170 0 1 {name=l175 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 5640 170 0 0 {name=l176 sig_type=std_logic lab=en_b}
+T {base: code 15 current} 5330 -218 0 0 0.2 0.2 {}
+T {trim switch, low ron} 5570 -448 0 0 0.2 0.2 {}
+T {trim finger, long l: w kept wide} 5570 -218 0 0 0.2 0.2 {}
+T {trim switch, low ron} 5810 -448 0 0 0.2 0.2 {}
+T {trim finger, long l: w kept wide} 5810 -218 0 0 0.2 0.2 {}
+T {trim switch, low ron} 6050 -448 0 0 0.2 0.2 {}
+T {trim finger, ratio to base} 6050 -218 0 0 0.2 0.2 {}
+T {trim switch, low ron} 6290 -448 0 0 0.2 0.2 {}
+T {trim finger, ratio to base} 6290 -218 0 0 0.2 0.2 {}
+T {trim switch, low ron} 6530 -448 0 0 0.2 0.2 {}
+T {trim switch, low ron} 6530 -338 0 0 0.2 0.2 {}
+T {trim finger, long l: w kept wide} 6530 -218 0 0 0.2 0.2 {}
+T {trim switch, low ron} 6770 -448 0 0 0.2 0.2 {}
+T {trim switch, low ron} 6770 -338 0 0 0.2 0.2 {}
+T {trim finger, long l: w kept wide} 6770 -218 0 0 0.2 0.2 {}
+T {trim switch, low ron} 7010 -448 0 0 0.2 0.2 {}
+T {trim switch, low ron} 7010 -338 0 0 0.2 0.2 {}
+T {trim finger, long l: w kept wide} 7010 -218 0 0 0.2 0.2 {}
+T {trim switch, low ron} 7250 -448 0 0 0.2 0.2 {}
+T {trim switch, low ron} 7250 -338 0 0 0.2 0.2 {}
+T {trim finger, long l: w kept wide} 7250 -218 0 0 0.2 0.2 {}
+T {trim switch, low ron} 7490 -448 0 0 0.2 0.2 {}
+T {trim switch, low ron} 7490 -338 0 0 0.2 0.2 {}
+T {trim finger, long l: w kept wide} 7490 -218 0 0 0.2 0.2 {}
+T {short l: strong boost} 7730 -218 0 0 0.2 0.2 {}
+T {min: boost switch} 7730 30 0 0 0.2 0.2 {}
+T {one unit: ntimer reference} 5450 200 0 0 0.2 0.2 {}
+T {min: off switch} 5730 200 0 0 0.2 0.2 {}
+T {timer mirror} 5240 -580 0 0 0.3 0.3 {}

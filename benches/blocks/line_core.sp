@@ -26,7 +26,7 @@ rt3 t3s t3 10k
 rt2 t2s t2 10k
 rt1 t1s t1 10k
 rt0 t0s t0 10k
-xref en_i t3 t2 t1 t0 nbias ntrim vdd 0 ref
+xref en_i t3 t2 t1 t0 nbias ntrim ntimer vdd 0 ref
 xseq en ntrim en_i preset rst vdd 0 seq
 xvpre preset ntrim vtune vdd 0 vpre
 * detector, pump and matcher gates on nbias
@@ -70,7 +70,7 @@ xl7 q7 vdd 0 load
 xl8 q8 vdd 0 load
 xl9 q9 vdd 0 load
 
-* timer chain on the same ntrim and vtune: launches at 20, 30 and 40 us, a clear at 28 us
+* timer chain on its own ntimer branch: launches at 20, 30 and 40 us, a clear at 28 us
 * and a restart pulse at 45.2 us while launch is high
 vla las 0 pwl(0 0 20u 0 20.02u 1.8 21u 1.8 21.02u 0 30u 0 30.02u 1.8 31u 1.8 31.02u 0
 + 40u 0 40.02u 1.8 50u 1.8 50.02u 0)
@@ -78,7 +78,7 @@ rla las launch 1k
 vwr wrs 0 pwl(0 1.8 2u 1.8 2.02u 0 28u 0 28.02u 1.8 28.1u 1.8 28.12u 0 45.2u 0 45.22u 1.8
 + 45.3u 1.8 45.32u 0)
 rwr wrs wrst 10k
-xtimer launch ntrim vtune wrst w9 w11 vddt 0 window
+xtimer launch ntimer vtune wrst w9 w11 vddt 0 window
 xl9w w9 vdd 0 load
 xl11w w11 vdd 0 load
 

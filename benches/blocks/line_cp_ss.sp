@@ -4,7 +4,7 @@
 .include ../../build/xschem/pd.spice
 .include ../../build/xschem/cp.spice
 .temp 0
-.option seed=1 method=gear reltol=1e-3 chgtol=1e-16 bypass=0
+.option seed=1 method=gear reltol=1e-3 chgtol=1e-16 bypass=0 acct
 
 vdd vdd 0 1.62
 vcp vddc 0 1.62
@@ -61,7 +61,7 @@ ssw vs vtune swc 0 swmod
 set num_threads=1
 save vtune up dn i(vam) i(vcp) i(vdd)
 tran 0.25n 43500n 0 0.5n
-rusage traniter trantime
+rusage tranpoints traniter trantime
 compose tk values 3000e-9 4000e-9 5000e-9 6000e-9 7000e-9 8000e-9 9000e-9 10000e-9 17500e-9 18500e-9 19500e-9 20500e-9 21500e-9 22500e-9 23500e-9 24500e-9 32000e-9 33000e-9 34000e-9 35000e-9 36000e-9 37000e-9 38000e-9 39000e-9
 compose lvl values 0 0 0 0 0 0 0 0 1 1 1 1 1 1 1 1 2 2 2 2 2 2 2 2
 compose kind values 3 1 3 1 3 1 3 1 3 1 3 1 3 1 3 1 3 1 3 1 3 1 3 1

@@ -21,10 +21,11 @@ rt3 t3s t3 10k
 rt2 t2s t2 10k
 rt1 t1s t1 10k
 rt0 t0s t0 10k
-xref en_i t3 t2 t1 t0 nbias ntrim vdd 0 ref
+xref en_i t3 t2 t1 t0 nbias ntrim ntimer vdd 0 ref
 
-* the other cells' gates on ntrim and the pump's on nbias
+* the other cells' gates on ntrim, the timer chain's on ntimer and the pump's on nbias
 xgate 0 ntrim 0 0 sky130_fd_pr__nfet_01v8 W=30 L=2 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xtimer 0 ntimer 0 0 sky130_fd_pr__nfet_01v8 W=27.5 L=2 nf=1 ad=8 as=8 pd=55.58 ps=55.58
 xnb 0 nbias 0 0 sky130_fd_pr__nfet_01v8 W=10 L=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * vtune held by the preset driver, or pulled to vss for d_max

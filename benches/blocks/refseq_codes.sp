@@ -21,31 +21,37 @@ rb2 b2 t2 10k
 rb1 b1 t1 10k
 rb0 b0 t0 10k
 
-xref en_i t3 t2 t1 t0 nbias ntrim vdd vss ref
+xref en_i t3 t2 t1 t0 nbias ntrim ntimer vdd vss ref
 xseq en ntrim en_i preset rst vdd vss seq
 
-xlt vss ntrim vss vss sky130_fd_pr__nfet_01v8 W=70 L=2 nf=1 ad=20.3 as=20.3 pd=140.58 ps=140.58 nrd=0.0041 nrs=0.0041 sa=0 sb=0 sd=0 mult=1
+xlt vss ntrim vss vss sky130_fd_pr__nfet_01v8 W=30 L=2 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 nrd=0.0097 nrs=0.0097 sa=0 sb=0 sd=0 mult=1
+xlw vss ntimer vss vss sky130_fd_pr__nfet_01v8 W=36 L=2 nf=1 ad=10.4 as=10.4 pd=72.58 ps=72.58 nrd=0.0081 nrs=0.0081 sa=0 sb=0 sd=0 mult=1
 xlb vss nbias vss vss sky130_fd_pr__nfet_01v8 W=10 L=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1
 cen en_i 0 20f
 cpre preset 0 20f
 crst rst 0 50f
 
 vmt mt 0 0.9
+vmw mw 0 0.9
 xut mt ntrim vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 mult=1
+xuw mw ntimer vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 mult=1
 
 .control
 set num_threads=1
-option method=gear reltol=1e-3 chgtol=1e-16 bypass=0
-save i(vmt)
+option method=gear reltol=1e-3 chgtol=1e-16 bypass=0 acct
+save i(vmt) i(vmw)
 tran 20n 180u 0 50n
 let k = 0
 let icode = vector(16)
+let itimer = vector(16)
 while k < 16
   let tend = 30u + 10u * k
   let tbeg = tend - 1u
   meas tran slot avg i(vmt) from=$&tbeg to=$&tend
   let code = 15 - k
   let icode[code] = -slot * 1e9
+  meas tran slotw avg i(vmw) from=$&tbeg to=$&tend
+  let itimer[code] = -slotw * 1e9
   let k = k + 1
 end
 let ratio = vector(15)
@@ -56,6 +62,9 @@ while k < 15
 end
 print icode
 print ratio
+let timer_pct = 100 * (itimer / icode - 1)
+print timer_pct
+rusage tranpoints traniter
 quit
 .endc
 .end
