@@ -243,3 +243,28 @@ A robust trial costs about 560 s of CPU
   with the new one, against a budget of 10 s. The timer chain takes half of it (266 s with
   the chain replaced by resistors). The packet bench, a trim search of 16 trials and a
   352 us run, then needs about 5 CPU-hours a corner, which does not fit the sign-off run.
+
+Reference start-up at code 15 took 22.6 us
+  The bias itself was within 2 percent 9 to 12 us after EN. The VPRE replica then switched
+  its ntrim mirror off at the source when PRESET fell, and the drain swing and channel
+  charge moved ntrim's unit current by +7 and -12 percent, which took several us to
+  recover at 15 nA. The mirror gate is now disconnected from ntrim by a minimum switch
+  with a same-size dummy on ntrim that takes back its charge, both driven by starved edges
+  of about 50 ns, and the gate clamp closes only after the switch has opened. Start-up at
+  code 15 is 11.8 us at tt (refstart outside CI, schematic).
+
+Pump down step fell to 0.88 of the up step at ff
+  Up and down came from separate sources, and the up source's drain moved between idle
+  and pulse. One nfet unit now carries both directions: down takes it directly and up
+  through a 1:1 pfet mirror that the same unit keeps biased while idle, and both steer
+  through saturated switch pairs whose gates swing between a rail and a bias level, so
+  the unit's drain does not move. Down over up is 1.01 to 1.06 at tt, ss and ff over
+  vtune 0.4 to 0.9 V (line_cp block benches, schematic).
+
+Timer bias branch raised the reference's current
+  The timer's own trimmed branch (ntimer, equal to ntrim within 0.08 percent at every
+  code) raised the reference's listening current to 119, 90 and 71 nA at codes 0, 7 and
+  15 at tt, against the plan's 60 nA. The extra gate load also slows the core's settling,
+  so at tt code 0 and at ff ntrim is still 8 to 45 percent high when PRESET falls, because
+  the sequencer's release ramp runs on the overshooting bias. At the slow corner, which the
+  budget names, it is within 1.8 percent.

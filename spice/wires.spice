@@ -1,7 +1,7 @@
 * estimated wire loads on the nets between blocks, about 0.1 fF per um of metal 1 or 2
 * with the blocks placed as in the plan's floorplan; dropped for a block once it is extracted
 
-.subckt wires di q1 q2 q3 q4 q5 q6 q7 q8 q9 te up dn vtune ntrim nbias rst en_i preset
+.subckt wires di q1 q2 q3 q4 q5 q6 q7 q8 q9 te up dn vtune ntrim ntimer nbias rst en_i preset
 + launch wrst w9 w11 wake vss
 * input and taps, 60 to 150 um each
 Cdi di vss 12f
@@ -23,6 +23,7 @@ Cvtune vtune vss 30f
 
 * bias and control spines along both rows of cells, about 400 um
 Cntrim ntrim vss 45f
+Cntimer ntimer vss 20f
 Cnbias nbias vss 20f
 Crst rst vss 45f
 Cen_i en_i vss 20f
