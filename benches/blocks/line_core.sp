@@ -3,6 +3,7 @@
 
 .include ../../models/tt.spice
 .include ../../xschem/delay_cell.spice
+.include ../../xschem/timer_cell.spice
 .include ../../xschem/ref.spice
 .include ../../xschem/seq.spice
 .include ../../xschem/vpre.spice
@@ -70,10 +71,9 @@ xl7 q7 vdd 0 load
 xl8 q8 vdd 0 load
 xl9 q9 vdd 0 load
 
-* timer chain on the same ntrim and vtune: launches at 20, 30 and 40 us, a clear at 28 us
-* and a restart pulse at 45.2 us while launch is high
-vla las 0 pwl(0 0 20u 0 20.02u 1.8 21u 1.8 21.02u 0 30u 0 30.02u 1.8 31u 1.8 31.02u 0
-+ 40u 0 40.02u 1.8 50u 1.8 50.02u 0)
+* timer chain on the same ntrim and vtune: launch rises at 20 us and is held, as the
+* matcher's launch latch holds it; restart pulses at 28 and 45.2 us while launch is high
+vla las 0 pwl(0 0 20u 0 20.02u 1.8 50u 1.8 50.02u 0)
 rla las launch 1k
 vwr wrs 0 pwl(0 1.8 2u 1.8 2.02u 0 28u 0 28.02u 1.8 28.1u 1.8 28.12u 0 45.2u 0 45.22u 1.8
 + 45.3u 1.8 45.32u 0)
@@ -150,11 +150,11 @@ meas tran qline integ i(vline) from=20u to=60u
 let energy_pj = -1e12*qline*1.8/40
 print energy_pj
 
-* timer: launch to w9 and w11, restart after the clear and after the pulse with launch high
+* timer: launch to w9 and w11, then from the end of each restart pulse to w9
 meas tran t9a trig v(launch) val=0.9 rise=1 targ v(w9) val=0.9 rise=1
 meas tran t11a trig v(launch) val=0.9 rise=1 targ v(w11) val=0.9 rise=1
-meas tran t9c trig v(launch) val=0.9 rise=3 targ v(w9) val=0.9 rise=3
-meas tran t9r trig v(wrst) val=0.9 fall=3 targ v(w9) val=0.9 rise=4
+meas tran t9c trig v(wrst) val=0.9 fall=2 targ v(w9) val=0.9 rise=2
+meas tran t9r trig v(wrst) val=0.9 fall=3 targ v(w9) val=0.9 rise=3
 meas tran w11_held max v(w11) from=45.25u to=45.3u
 
 * en low with din active: ramps held, taps low, line current
