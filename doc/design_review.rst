@@ -156,16 +156,20 @@ signoff/pending.
    * - L2
      - The pump's down step is 1.6 times its up step.
      - serious
-     - Sources biased while te is high and steered at the drain; down over up 0.92 to
-       1.00 at tt and 0.94 to 1.06 at ss, 0.88 to 0.93 at ff.
-     - benches/blocks/line_cp.sp, line_cp_ss.sp, line_cp_ff.sp; ff pending
-       (``pump_ff``).
+     - One nfet unit carries both directions (up through a 1:1 pfet mirror that it keeps
+       biased), steered by saturated switch pairs so the unit's drain does not move;
+       down over up 1.01 to 1.06 at tt, ss and ff over vtune 0.4 to 0.9 V.
+     - benches/blocks/line_cp.sp, line_cp_ss.sp and line_cp_ff.sp (block benches
+       outside CI).
    * - L3
      - Rising and falling delays differ by 3 to 5 percent and ntrim is kicked by 8 mV.
      - serious
-     - Not fixed: a stored-latch cell without a cascode kicked ntrim by 24 mV and passed
-       edges with no delay, so the landed cell stays.
-     - Pending (``cell_latch``, ``ntrim_kick``, ``timer_bias``).
+     - The cell is a NOR latch set and reset by its two ramps' detectors, each ramp
+       gated off once its detector has flipped the latch; rising and falling delays
+       agree within 0.3 percent. The timer has a trimmed bias branch of its own
+       (ntimer). ntrim still moves 15.8 mV peak to peak in the core bench, mostly from
+       the sinks switching on and off rather than from their drain swing.
+     - benches/blocks/line_cell.sp and line_core.sp; pending (``ntrim_kick``).
    * - L4
      - The glitch filter is timed by parasitics.
      - serious
@@ -188,12 +192,14 @@ signoff/pending.
    * - L7
      - After EN falls with DIN active, ramps crawl and the macro draws 29 uW at ff.
      - serious
-     - Not fixed: the landed cell's rst forces q only.
-     - packet's ``off_nw`` now drops EN with DIN toggling; pending (``power_down``).
+     - rst holds both ramps at rest and clears both detectors; the core draws 1.35 nA
+       with EN low and DIN toggling (line_core.sp), against 12 uA before.
+     - packet's ``off_nw`` drops EN with DIN toggling; the project's own 50 nW row is
+       pending (``power_down``).
    * - L8
      - rst releases the line with ramps already running.
      - medium
-     - rst now falls about 4 ns after PRESET; the cell's rst still holds q only.
+     - rst falls about 4 ns after PRESET and holds both ramps of every cell at rest.
      - packet's ``release_error_pct``; pending (``release``).
    * - L9
      - The reference's start-up figure was trapezoidal ringing of the probe.
