@@ -53,14 +53,15 @@ proc run_window {name vtune rises rst stop save} {
     spice::read_data [file join $dir data.txt]
 }
 
-# search vtune for w9 at 4.5 chips after launch
-set rst [list 0 $vdd 1.5e-6 $vdd 1.52e-6 0]
+# search vtune for w9 at 4.5 chips after launch. The reference moves the cell delay by
+# about 6 percent for 6 us after EN, so the search and the pairs both start at 8 us.
+set rst [list 0 $vdd 8e-6 $vdd 8.02e-6 0]
 set low 0.0
 set high $vdd
 set vtune ""
 for {set step 0} {$step < 14} {incr step} {
     set vtune [expr {($low + $high) / 2.0}]
-    set data [run_window search$step $vtune {3e-6} $rst 12e-6 {v(launch) v(w9)}]
+    set data [run_window search$step $vtune {9e-6} $rst 18e-6 {v(launch) v(w9)}]
     set t_launch [sauna::first_edge $data v(launch) $vdd 1]
     set nine [expr {[sauna::first_edge $data v(w9) $vdd 1 $t_launch] - $t_launch}]
     bench::note [format "vtune %.4f V: w9 %.4g us after launch" $vtune [expr {$nine * 1e6}]]
@@ -72,7 +73,7 @@ for {set step 0} {$step < 14} {incr step} {
 set rises {}
 set rst [list 0 $vdd]
 set reads {}
-set start 2e-6
+set start 8e-6
 foreach gap {4.0 4.4 4.6 5.0 5.4 5.6} {
     lappend rst [format %.6g $start] $vdd [format %.6g [expr {$start + 20e-9}]] 0
     lappend rises [expr {$start + 1e-6}] [expr {$start + (1 + $gap) * $T}]

@@ -251,17 +251,34 @@ vrst rsts 0 pwl( 0u 1.8 1u 1.8 1.02u 0 70u 0 70.02u 1.8 70.5u 1.8 70.52u 0 96u 0
 + 278.02u 1.8 278.5u 1.8 278.52u 0 348u 0 348.02u 1.8)
 rrst rsts rst 1k
 
-* bench stand-in for the timer chain, not a circuit: tw counts 1 V a microsecond while
-* launch is high and wrst low and clears within a few ns while wrst is high, and w9 and
-* w11 rise at 4.5 and 5.5 us of it behind 1 kohm; smooth steps keep the solver away
-* from a discontinuous source
+* bench stand-in for the timer chain, not a circuit: eleven stages of three first-order
+* parts, each stage delaying both edges of a pulse longer than a chip by 500 ns and
+* cleared within a few ns while wrst is high; w9 and w11 are the ninth and the eleventh
+* behind 1 kohm. Smooth steps keep the solver away from a discontinuous source
 .func sl(x) {0.5 * (1 + tanh((x - 0.9) / 0.05))}
-btw 0 tw i = 1u * sl(v(launch)) * (1 - sl(v(wrst))) - 1m * v(tw) * sl(v(wrst))
-ctw tw 0 1p
-bw9 w9s 0 v = 0.9 * (1 + tanh((v(tw) - 4.5) / 0.01))
-bw11 w11s 0 v = 0.9 * (1 + tanh((v(tw) - 5.5) / 0.01))
-rw9 w9s w9 1k
-rw11 w11s w11 1k
+.subckt part in out wrst
+bs 0 s i = 4.1589u * (sl(v(in)) - v(s)) - 1m * v(s) * sl(v(wrst))
+cs s 0 1p
+bo out 0 v = 0.9 * (1 + tanh((v(s) - 0.5) / 0.02))
+.ends
+.subckt stage in out wrst
+x1 in a wrst part
+x2 a b wrst part
+x3 b out wrst part
+.ends
+xs1 launch t1 wrst stage
+xs2 t1 t2 wrst stage
+xs3 t2 t3 wrst stage
+xs4 t3 t4 wrst stage
+xs5 t4 t5 wrst stage
+xs6 t5 t6 wrst stage
+xs7 t6 t7 wrst stage
+xs8 t7 t8 wrst stage
+xs9 t8 t9 wrst stage
+xs10 t9 t10 wrst stage
+xs11 t10 t11 wrst stage
+rw9 t9 w9 1k
+rw11 t11 w11 1k
 
 xdut q1 q3 q5 q7 q9 w9 w11 rst te launch wrst wake nbias vdd 0 matcher
 
@@ -283,6 +300,7 @@ xwr11 wrst vl 0 loadinv
 cwake wake 0 50f
 
 .control
+set num_threads=1
 foreach run 1 2
   if $run = 1
     echo "settings: gear, reltol 1e-3, pivrel 1e-2, no bypass, tmax 10n"
