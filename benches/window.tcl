@@ -12,8 +12,8 @@ proc window_deck {corner vtune stimulus stop save} {
     global vdd code
     set lines [list "* window bench, vtune $vtune V" [spice::includes $corner]]
     lappend lines "Vdd vdd 0 $vdd" "Vss vss 0 0"
-    lappend lines "Xref en_i trim\[3\] trim\[2\] trim\[1\] trim\[0\] nbias ntrim vdd vss ref"
-    lappend lines "Xwindow launch ntrim vtune wrst w9 w11 vdd vss window"
+    lappend lines "Xref en_i trim\[3\] trim\[2\] trim\[1\] trim\[0\] nbias ntrim ntimer vdd vss ref"
+    lappend lines "Xwindow launch ntimer vtune wrst w9 w11 vdd vss window"
     lappend lines "Xmatcher q1 q3 q5 q7 q9 w9 w11 rst te launch wrst wake nbias vdd vss matcher"
     lappend lines "Vtune vtune_src 0 $vtune" "Rtune vtune_src vtune 10k" "Ctune vtune 0 4p"
     for {set bit 0} {$bit < 4} {incr bit} {

@@ -164,12 +164,12 @@ signoff/pending.
    * - L3
      - Rising and falling delays differ by 3 to 5 percent and ntrim is kicked by 8 mV.
      - serious
-     - The cell is a NOR latch set and reset by its two ramps' detectors, each ramp
-       gated off once its detector has flipped the latch; rising and falling delays
-       agree within 0.3 percent. The timer has a trimmed bias branch of its own
-       (ntimer). ntrim still moves 15.8 mV peak to peak in the core bench, mostly from
-       the sinks switching on and off rather than from their drain swing.
-     - benches/blocks/line_cell.sp and line_core.sp; pending (``ntrim_kick``).
+     - The timer has a trimmed bias branch of its own (ntimer). A stored RS-latch cell
+       was built a second time and met its block benches (delays within 0.3 percent),
+       but in the macro its latches flipped with their input at the benches' step, so
+       the selector cell stays (failures document).
+     - benches/blocks/line_cell.sp and line_core.sp; pending (``cell_latch``,
+       ``ntrim_kick``).
    * - L4
      - The glitch filter is timed by parasitics.
      - serious
@@ -192,14 +192,13 @@ signoff/pending.
    * - L7
      - After EN falls with DIN active, ramps crawl and the macro draws 29 uW at ff.
      - serious
-     - rst holds both ramps at rest and clears both detectors; the core draws 1.35 nA
-       with EN low and DIN toggling (line_core.sp), against 12 uA before.
-     - packet's ``off_nw`` drops EN with DIN toggling; the project's own 50 nW row is
-       pending (``power_down``).
+     - Not fixed: the selector cell's rst forces q only. The RS-latch cell that held both
+       ramps in rst (1.35 nA with EN low and DIN toggling in line_core.sp) did not land.
+     - packet's ``off_nw`` drops EN with DIN toggling; pending (``power_down``).
    * - L8
      - rst releases the line with ramps already running.
      - medium
-     - rst falls about 4 ns after PRESET and holds both ramps of every cell at rest.
+     - rst now falls about 4 ns after PRESET; the cell's rst still holds q only.
      - packet's ``release_error_pct``; pending (``release``).
    * - L9
      - The reference's start-up figure was trapezoidal ringing of the probe.

@@ -268,3 +268,56 @@ Timer bias branch raised the reference's current
   so at tt code 0 and at ff ntrim is still 8 to 45 percent high when PRESET falls, because
   the sequencer's release ramp runs on the overshooting bias. At the slow corner, which the
   budget names, it is within 1.8 percent.
+
+Matcher restart raced the window capture
+  After the second MATCH rise the first matcher dropped launch for about 2 ns instead of
+  pulsing wrst, so the chain ran on and WAKE was set when MATCH fell with the window open
+  (WAKE for rises 4.0 and 5.6 chips apart). The window bench also timed the chain 2 us
+  after EN while the reference was still settling, which read the window about 0.26 chip
+  late for any matcher; it now starts its search and its pairs at 8 us. The redrawn
+  matcher sends a launch pulse of about two chips timed by its own MIM ramp, so no restart
+  is needed, because MATCH rises are at least four chips apart. Its latch keepers are
+  limited to one nbias unit, after intermediate versions were solved into the wrong state
+  within one time step at the benches' settings.
+
+Second stored RS-latch cell flipped in the macro
+  A 38-transistor cell, a NOR latch set and reset by its two ramps' detectors with each
+  ramp gated off once it has flipped the latch, and rst holding both ramps at rest, met
+  its block benches at tt: rising and falling delays 502 and 504 ns, half the energy per
+  edge, 1.35 nA with EN low and DIN toggling, and no wrong edge in 466 tap edges of the
+  core bench. Its latch devices are L = 0.6 um and its ramp switches L = 2 um, because
+  with minimum sizes the nine-cell line already passed edges with no delay at the
+  benches' settings. In a trim trial of the macro at code 6 the first tap edge after the
+  30 us idle, and after runs of equal chips, still came with no delay at maximum steps of
+  50 and 20 ns, and WAKE stayed low, while reltol 1e-4 at 12.5 ns gave a clean line and a
+  wake. At 10 ns the line was clean, but the second MATCH rise came 5.35 chips after the
+  first against 4.92 at the tight settings, and WAKE stayed low. The input edge swings
+  the ramp gate, whose devices are gated by q, and that couples into the slow latch node,
+  which a large time step then resolves in the wrong state. The selector cell stays in
+  the macro. The latch needs its gating taken from a buffered copy of q, or a faster
+  latch, before it is tried again.
+
+A long timer cell needs its input held for its whole delay
+  Timers of fewer, longer replica cells were tried with the RS-latch cell (one cell of
+  nine delays, then three cells of three delays and two line cells) and with the
+  selector cell (three cells of three delays and two line cells). A delay cell passes a
+  pulse only when its high and low times both exceed its delay, so a cell of nine delays
+  drops the matcher's launch pulse of about two chips, and a cell of 2.25 chips merges two
+  pulses four chips apart. Cells of 1.5 chips passed both pulses, but the second pulse
+  reached w9 0.12 chip (RS-latch cell) and 0.28 chip (selector cell) later than the first
+  (line_window block bench at tt), and with the selector cell the window bench woke at
+  4.4 and 5.6 chips. The timer stays eleven line cells, now on the ntimer branch.
+
+Threshold-referenced preset moved the ratio d_max/d_pre
+  The reference was given a replica of the detector pfet biased at one ntrim unit, whose
+  source-gate voltage sits across a trimmed res_high_po string of 2.0 to 5.5 MOhm in a
+  loop, and the VPRE replica was fed 4/3 of that current minus ten ntrim units, so a cell
+  at VPRE carries 0.4 times the string current. The preset then held 494 to 529 ns over 0
+  to 70 C and 1.62 to 1.98 V at tt, ss and ff (line_preset block bench, schematic), against
+  412 to 559 ns at tt before. But d_pre now follows C R, which spreads about 25 percent
+  over the process corners and is trimmed out, while d_max keeps the beta multiplier's
+  law, so at the centring code d_max/d_pre came out 1.51 at tt, 1.27 at ss and 1.78 at
+  ff against 1.39 to 1.54, d_max reached 544 ns at ss and 961 ns at ff, and the centring
+  codes at ss (2) and ff (13) lay too near the ends of the range. The change did not
+  land. Taking the line's fixed current from the same string would keep the ratio, but
+  it drops the PTAT fixed part that the plan asks for, so the choice is left open.

@@ -9,7 +9,6 @@ set ports {
     seq        {en ntrim en_i preset rst vdd vss}
     schmitt    {din en_i di vdd vss}
     delay_cell {in q ntrim vtune rst vdd vss}
-    timer_cell {in q ntrim vtune rst vdd vss}
     pd         {di q2 te rst up dn nbias vdd vss}
     cp         {up dn te nbias vtune vdd vss}
     vpre       {preset ntrim vtune vdd vss}
@@ -50,10 +49,9 @@ foreach {leaf expected} $ports {
 test levels-1 {the core holds nine delay cells} {
     instance_count $root/spice/core.spice delay_cell
 } 9
-test levels-2 {the window holds one timer cell and two delay cells} {
-    list [instance_count $root/spice/window.spice timer_cell] \
-        [instance_count $root/spice/window.spice delay_cell]
-} {1 2}
+test levels-2 {the window holds eleven delay cells} {
+    instance_count $root/spice/window.spice delay_cell
+} 11
 test levels-3 {the macro has the pins of the plan} {
     join [subckt_ports $root/spice/sauna.spice sauna] " "
 } {vdd vss en din trim[3] trim[2] trim[1] trim[0] wake}

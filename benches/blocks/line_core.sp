@@ -3,7 +3,6 @@
 
 .include ../../models/tt.spice
 .include ../../xschem/delay_cell.spice
-.include ../../xschem/timer_cell.spice
 .include ../../xschem/ref.spice
 .include ../../xschem/seq.spice
 .include ../../xschem/vpre.spice
@@ -71,12 +70,11 @@ xl7 q7 vdd 0 load
 xl8 q8 vdd 0 load
 xl9 q9 vdd 0 load
 
-* timer chain on its own ntimer branch: launch rises at 20 us and is held, as the
-* matcher's launch latch holds it; restart pulses at 28 and 45.2 us while launch is high
-vla las 0 pwl(0 0 20u 0 20.02u 1.8 50u 1.8 50.02u 0)
+* timer chain on its own ntimer branch: launch pulses of 2 us, as the matcher sends
+* them, at 20 us and four chips later
+vla las 0 pwl(0 0 20u 0 20.02u 1.8 22u 1.8 22.02u 0 24u 0 24.02u 1.8 26u 1.8 26.02u 0)
 rla las launch 1k
-vwr wrs 0 pwl(0 1.8 2u 1.8 2.02u 0 28u 0 28.02u 1.8 28.1u 1.8 28.12u 0 45.2u 0 45.22u 1.8
-+ 45.3u 1.8 45.32u 0)
+vwr wrs 0 pwl(0 1.8 2u 1.8 2.02u 0)
 rwr wrs wrst 10k
 xtimer launch ntimer vtune wrst w9 w11 vddt 0 window
 xl9w w9 vdd 0 load
@@ -150,18 +148,17 @@ meas tran qline integ i(vline) from=20u to=60u
 let energy_pj = -1e12*qline*1.8/40
 print energy_pj
 
-* timer: launch to w9 and w11, then from the end of each restart pulse to w9
+* timer: each launch pulse to w9 and w11
 meas tran t9a trig v(launch) val=0.9 rise=1 targ v(w9) val=0.9 rise=1
 meas tran t11a trig v(launch) val=0.9 rise=1 targ v(w11) val=0.9 rise=1
-meas tran t9c trig v(wrst) val=0.9 fall=2 targ v(w9) val=0.9 rise=2
-meas tran t9r trig v(wrst) val=0.9 fall=3 targ v(w9) val=0.9 rise=3
-meas tran w11_held max v(w11) from=45.25u to=45.3u
+meas tran t9b trig v(launch) val=0.9 rise=2 targ v(w9) val=0.9 rise=2
+meas tran t11b trig v(launch) val=0.9 rise=2 targ v(w11) val=0.9 rise=2
 
 * en low with din active: ramps held, taps low, line current
 meas tran q1_off max v(q1) from=71u to=76u
 meas tran ra_off min v(xdut.xc1.ra) from=71u to=76u
 meas tran rb_off min v(xdut.xc1.rb) from=71u to=76u
 meas tran iline_off avg i(vline) from=73u to=76u
-print t9a t11a t9c t9r w11_held q1_off ra_off rb_off iline_off
+print t9a t11a t9b t11b q1_off ra_off rb_off iline_off
 .endc
 .end

@@ -3,7 +3,6 @@
 
 .include ../../models/tt.spice
 .include ../../xschem/delay_cell.spice
-.include ../../xschem/timer_cell.spice
 .include ../../xschem/vpre.spice
 .include ../../../spice/window.spice
 .temp 27
@@ -23,12 +22,12 @@ xh2 vtune 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
 xh3 vtune 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
 xh4 vtune 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
 
-* start-up clear, then a 100 ns restart pulse at 7 us with launch still high
-vrst rsts 0 pwl(0 1.8 0.2u 1.8 0.22u 0 7u 0 7.02u 1.8 7.1u 1.8 7.12u 0)
+* start-up clear
+vrst rsts 0 pwl(0 1.8 0.2u 1.8 0.22u 0)
 rrst rsts rst 10k
 
-* launch rises at 0.5 us and stays high, as the matcher's launch latch holds it
-vsrc src 0 pwl(0 0 0.5u 0 0.52u 1.8)
+* two launch pulses of 2 us, four chips apart, as the matcher sends them for 11101 1101
+vsrc src 0 pwl(0 0 0.5u 0 0.52u 1.8 2.5u 1.8 2.52u 0 4.5u 0 4.52u 1.8 6.5u 1.8 6.52u 0)
 rsrc src s1 1k
 xi1 s2 s1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xi2 s2 s1 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -57,21 +56,20 @@ xl11 w11 vdd 0 load
 set num_threads=1
 option method=gear reltol=1e-3 chgtol=1e-16 bypass=0
 save launch w9 w11 rst vtune rin r1 r2
-tran 1n 14u 0 5n
+tran 1n 16u 0 5n
 meas tran cell_rise trig v(r1) val=0.9 rise=1 targ v(r2) val=0.9 rise=1
 meas tran cell_fall trig v(r1) val=0.9 fall=1 targ v(r2) val=0.9 fall=1
 meas tran t9_first trig v(launch) val=0.9 rise=1 targ v(w9) val=0.9 rise=1
 meas tran t11_first trig v(launch) val=0.9 rise=1 targ v(w11) val=0.9 rise=1
-* the restart pulse must clear both outputs before it ends
-meas tran w9_cleared max v(w9) from=7.05u to=7.1u
-meas tran w11_cleared max v(w11) from=7.05u to=7.1u
-meas tran t9 trig v(rst) val=0.9 fall=2 targ v(w9) val=0.9 rise=2
-meas tran t11 trig v(rst) val=0.9 fall=2 targ v(w11) val=0.9 rise=2
+* the second pulse must pass the chain as the first did
+meas tran t9 trig v(launch) val=0.9 rise=2 targ v(w9) val=0.9 rise=2
+meas tran t11 trig v(launch) val=0.9 rise=2 targ v(w11) val=0.9 rise=2
+meas tran w9_width trig v(w9) val=0.9 rise=1 targ v(w9) val=0.9 fall=1
 * in chips of a loop locked to this cell delay (two cells a chip)
 let cell = (cell_rise + cell_fall)/2
 let w9_chips = t9/(2*cell)
 let w11_chips = t11/(2*cell)
 rusage tranpoints traniter
-print cell t9_first t11_first w9_cleared w11_cleared t9 t11 w9_chips w11_chips
+print cell t9_first t11_first t9 t11 w9_width w9_chips w11_chips
 .endc
 .end

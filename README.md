@@ -9,8 +9,8 @@ capacitor, one ramp for the rising and one for the falling edge. A bang-bang pha
 detector compares each DIN edge with the second tap and steps Vtune, the voltage on a 4 pF
 MIM hold capacitor, through a charge pump, so the line tunes itself to the chip rate. A
 beta-multiplier reference on res_high_po with a 4-bit trim sets the fixed part of every
-cell's current, and a transistor-level matcher with a timer of replica cells on a bias
-branch of its own decides WAKE.
+cell's current, and a transistor-level matcher with a timer chain of eleven replica cells
+on a bias branch of its own decides WAKE.
 
 ## Block diagram
 
@@ -26,7 +26,7 @@ branch of its own decides WAKE.
   q1 q3 q5 q7 q9 ──► matcher ───────────────────────────────────────────► wake
                     │ launch, wrst     ▲ w9, w11
                     ▼                  │
-                    window: one long replica cell, then two line cells
+                    window: 11 replica delay cells
 ```
 
 ## Results
@@ -97,9 +97,9 @@ ramp on the trimmed bias crosses its threshold. The detector acts only on DIN ed
 follow an edge one chip earlier (TE = Q1 xor Q3), so the loop acquires on the preamble and
 holds through data and idle. The matcher decodes MATCH = Q9 Q7 Q5 !Q3 Q1 through a glitch
 filter of about a quarter chip, launches the timer chain on a MATCH rise, and sets WAKE when
-a later MATCH rise finds the window open. The timer's first replica cell has about ten times a line
-cell's ramp capacitance and marks 4.5 chips (w9); two line cells after it mark 5.5 chips
-(w11).
+a later MATCH rise finds the window between the ninth and eleventh replica outputs open.
+The launch is a pulse of about two chips, so no restart of the chain is needed, because
+MATCH rises are at least four chips apart.
 
 ## Trim
 
