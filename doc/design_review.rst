@@ -63,8 +63,9 @@ build. Rows marked pending are open items of signoff/pending.
      - The second MATCH rise both restarts the timer and is tested against it, so the
        reset can win at the fast corner.
      - minor
-     - The WAKE latch captures the window on the MATCH rise; a delayed copy of the edge
-       clears and restarts the chain.
+     - The WAKE latch captures the window on the MATCH rise. Each MATCH rise launches a
+       pulse of about two chips down the chain, so no restart is needed, because MATCH
+       rises are at least four chips apart.
      - The window bench's 5.0-chip pair at tt; fast and slow are pending.
    * - 7
      - WAKE rises before the end of the second code, so a latency taken from the code's
@@ -173,7 +174,7 @@ signoff/pending.
    * - L4
      - The glitch filter is timed by parasitics.
      - serious
-     - A MIM ramp on two nbias units, reset by MATCH falling; 242 ns at tt, 207 to 303 ns
+     - A MIM ramp on two nbias units, reset by MATCH falling; 277 ns at tt, 238 to 327 ns
        from ff to ss.
      - benches/blocks/logic_matcher_timing.sp and its ss and ff copies.
    * - L5
@@ -209,7 +210,8 @@ signoff/pending.
      - A trim trial costs 110 to 270 s of CPU.
      - serious
      - Not met: with the charge tolerance that resolves the latches a trial costs about
-       560 s, half of it in the timer chain.
+       290 s at tt. A stored-latch cell and a shorter timer that cut it to about 90 s did
+       not work in the macro.
      - Pending (``cpu``); the packet, rates, hold and open-loop benches are out of the
        sign-off run.
    * - L11

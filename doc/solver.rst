@@ -18,6 +18,46 @@ lock time (within 2 us) and pass table.
 Comparison
 ----------
 
+With the present build (selector cell, redrawn matcher with its launch pulse, the
+reference with its ntimer branch and the new pump), run at tt outside CI:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Settings
+     - Decisions
+     - Time points
+     - Newton iterations a point
+     - CPU (s)
+   * - trim trial, code 6 (scratch deck of the trial that the trim runs, 50 ns step)
+     - benches'
+     - WAKE low after the preamble, high after the codes
+     - 18,043
+     - 4.71
+     - 293
+   * - same
+     - tight
+     - same
+     - 50,656
+     - 3.21
+     - 532
+   * - window bench, six MATCH-rise pairs (``tclsh tools/standalone.tcl tt
+       benches/window.tcl``)
+     - benches'
+     - WAKE at 4.6, 5.0 and 5.4 chips only
+     - 20,254
+     - 5.43
+     - 133
+   * - same, with SAUNA_SOLVER=tight
+     - tight
+     - same
+     - 58,753
+     - 3.27
+     - 248
+
+The comparisons below were made with earlier builds.
+
 One trim trial at tt, code 6, 1.8 V and 27 C, with the detector, pump and matcher of this
 build and the landed delay cell (a scratch deck of the trial that the trim runs, at a
 50 ns step):

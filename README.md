@@ -32,44 +32,43 @@ on a bias branch of its own decides WAKE.
 ## Results
 
 This build is not signed off, and the whole macro is not yet shown working in the sign-off
-run. The detector and the pump are redrawn, the VPRE replica and the preset driver have a
-leaf of their own (vpre), and rst now falls a little after PRESET. Every bench runs with a
-charge tolerance of 1e-16 C, without which the latches of the detector and matcher changed
-state within one time step (doc/solver.rst). At that tolerance a trim trial of the macro
-costs about 560 to 660 s of CPU at tt, so the packet bench, a trim search of 16 trials and
-a 352 us run at each corner, needs about 5 CPU-hours a corner and is not in the sign-off
-run; neither are rates, hold and open-loop. Its rows stand on the pending list, and the
-figures of the first landing's packet runs are withdrawn because they came from settings
+run. Every bench runs with a charge tolerance of 1e-16 C, without which the latches of the
+detector and matcher changed state within one time step (doc/solver.rst). At that
+tolerance a trim trial of the macro costs about 290 s of CPU at tt, so the packet bench,
+with a trim search of 16 trials and a 352 us run at each corner, is not in the sign-off
+run, and neither are rates, hold and open-loop. Their rows stand on the pending list. The
+figures of the first landing's packet runs are withdrawn, because they came from settings
 under which the latches flipped by themselves.
 
-The sign-off run judges the reference start-up and the timer window. All figures below are
-from the **schematic** (transistor-level leaves with estimated wire loads), none from the
-model or an extracted layout.
+The sign-off run judges the reference start-up and the timer window. The figures below are
+from the sign-off run of this build on a clean clone (CI), all **schematic**
+(transistor-level leaves with estimated wire loads), none from the model or an extracted
+layout.
 
-| Row | Limit | tt | Source | Status |
-|---|---|---|---|---|
-| ref_startup (refstart.start_us) | at most 20 us | 22.6 (code 15; 9.0 at code 0) | refstart at tt outside CI | pending |
-| window_4p0 | no WAKE | WAKE | window bench at tt outside CI | pending |
-| window_4p4, window_4p6, window_5p0, window_5p4 | as named | met | window bench at tt outside CI | met |
-| window_5p6 | no WAKE | WAKE | window bench at tt outside CI | pending |
-| every packet, rates, hold and open-loop row | see the limits | not run | | pending (cpu) |
+| Row | Limit | tt | slow | fast | Status |
+|---|---|---|---|---|---|
+| ref_startup (refstart.start_us, worse of codes 0 and 15) | at most 20 us | 15.0 | 11.3 | 7.7 | met |
+| window_4p0, window_4p4 | no WAKE | no WAKE | | | met (tt only) |
+| window_4p6, window_5p0, window_5p4 | WAKE | WAKE | | | met (tt only) |
+| window_5p6 | no WAKE | no WAKE | | | met (tt only) |
+| every packet, rates, hold and open-loop row | see the limits | not run | | | pending (cpu) |
 
-The sign-off run of this build on a clean clone was not made before the build was
-submitted; the figures above are from the same benches run at tt alone.
-
-Block benches at tt, 27 C and 1.8 V (benches/blocks, schematic, chgtol 1e-16):
+Block benches at tt, 27 C and 1.8 V (benches/blocks, schematic, chgtol 1e-16, outside CI):
 
 | Block | Figure | Value |
 |---|---|---|
 | pd | flip point after rising and falling DI edges (q2 lag against one chip) | -7.0 and +0.15 ns, one flip each, no pulse with te low |
-| cp | down step over up step at vtune 0.4, 0.6 and 0.9 V, tt / ss / ff | 0.92, 0.95, 1.00 / 0.94, 1.01, 1.06 / 0.88, 0.88, 0.93 |
-| cp | up step and charge per decision at tt | 1.27 mV, 5.2 fC, 98 ns pulses |
+| cp | down step over up step at vtune 0.4, 0.6 and 0.9 V, tt / ss / ff | 1.03, 1.03, 1.03 / 1.01, 1.01, 1.02 / 1.05, 1.06, 1.06 |
+| cp | up and down step at tt | 1.32 and 1.35 mV |
+| matcher | glitch filter at tt, ss and ff (50 and 150 ns rejected, 350 ns passed) | 277, 327, 238 ns |
+| ref | listening current at codes 0, 7 and 15 | 119, 90, 71 nA |
 | delay_cell, ref, vpre | preset delay at code 6: 27 C, 0 C, 70 C, 1.62 V, 1.98 V | 494, 571, 408, 533, 465 ns |
 | delay_cell, ref, vpre | d_max/d_pre at code 6, 27 C | 1.48 |
 
-A trim trial at tt and code 6 (the trial that the trim runs, outside CI) wakes with WAKE
-low after its preamble at the benches' settings and at reltol 1e-4 at a quarter of the step.
-`make trim` at tt did not complete with this build (see signoff/pending).
+A trim trial at tt and code 6 (the trial that the trim runs, outside CI) gives WAKE low at
+the end of the preamble and high after the codes, at the benches' settings and at reltol
+1e-4 at a quarter of the step. `make trim` at tt has not been run with this build (see
+signoff/pending).
 
 ## Pins
 
@@ -84,7 +83,8 @@ low after its preamble at the benches' settings and at reltol 1e-4 at a quarter 
 
 A packet is an alternating preamble that starts with 1 and ends with 0, followed by
 11101 11101, first chip first. PRESET holds the line, detector and matcher after en rises
-until the reference has settled (about 11 us at tt), so the preamble must cover that and
+until a replica ramp on the trimmed bias has tripped (5 to 15 us at tt from code 0 to
+code 15 in the sign-off run's refstart), so the preamble must cover that and
 the loop's acquisition. The minimum preamble length and the longest time en may stay high
 without a packet are not stated yet; both wait for the corners (see Open items).
 
@@ -140,9 +140,9 @@ packet run's lock plot, needs matplotlib; no plot is committed yet.
 
 | Run | Time | Source |
 |---|---|---|
-| one trim trial (50 us simulated) | 557 s (first matcher) and 657 s (redrawn matcher) at tt and code 6, chgtol 1e-16 | one trial deck each, outside CI, other runs sharing the cores |
-| one packet run at tt (352 us simulated) | not run with this build; about 2 CPU-hours estimated from the trial | estimate, not a measurement |
-| the whole sign-off run (refstart and window) | not measured: the clean-clone run was not made before submission | window alone took 16.5 minutes and refstart 4.4 minutes at tt, outside CI |
+| one trim trial (50 us simulated) | 293 s at tt and code 6 (18,043 time points, 4.71 Newton iterations a point) | one trial deck outside CI, with three other runs sharing the cores |
+| one packet run at tt (352 us simulated) | not run with this build | |
+| the whole sign-off run (refstart and window at tt, slow and fast) | 7.1 minutes wall, 12.1 CPU-minutes for all of .ci/run | .ci/run on a clean clone with an empty HOME, this build |
 
 The rates, hold and open-loop benches are built but not in the sign-off run: with a trim
 search of 16 such trials each, they do not fit it (signoff/pending).
@@ -165,15 +165,16 @@ search of 16 such trials each, they do not fit it (signoff/pending).
 signoff/pending lists every row that is not met and every part not built yet, each with
 its reason; CI prints it. In short:
 
-- The loop does not lock, so WAKE, rejection, lock time and dither fail at every corner.
-  The trim trial passes at almost every code and does not centre the preset delay.
-- The reference's trimmed current wanders by about 2 percent after start-up, so the
-  start-up row has no figure.
-- The timer window closes about 0.1 chip late (WAKE on MATCH rises 5.6 chips apart).
-- A trim trial costs 110 to 270 s of CPU, so the rates, hold and open-loop benches are not
-  in the sign-off run.
+- A trim trial costs about 290 s of CPU against 10 s, so the packet, rates, hold and
+  open-loop benches are not in the sign-off run, and wake, rejection, lock time, dither
+  and power have no figure from this build.
 - The delay cell's output is a static selector of its two detector outputs rather than a
-  stored latch, and its sink nodes kick ntrim by about 10 mV.
+  stored latch; a second stored-latch cell met its block benches but flipped in the macro
+  at the benches' time step. Its sinks kick ntrim by about 15 mV.
+- The preset moves by 14 to 18 percent over temperature; a threshold-referenced preset
+  held it but moved d_max/d_pre out of its range at ss and ff.
+- PRESET can fall before ntrim has settled (21 percent high at tt and code 0 in the
+  sign-off run's refstart).
 - Not built yet: the SystemVerilog model and make model, make falsewake, the drawn core
   and make layout, the planted faults, the runs at the crossings of the specification's
   ranges, and the pin limits on preamble length and idle time.
