@@ -232,3 +232,14 @@ C {lab_pin.sym} -280 60 0 0 {name=l150 sig_type=std_logic lab=presetb}
 T {min: same as the dummy} -200 -150 0 0 0.2 0.2 {}
 T {min: gate clamp} -200 140 0 0 0.2 0.2 {}
 T {gate switched so ntrim sees no kick when preset falls} -1680 -350 0 0 0.3 0.3 {}
+T {wide: pulls the clamp gate down fast} -860 66 0 0 0.15 0.15 {}
+T {min} -680 66 0 0 0.15 0.15 {}
+T {min switch} -1400 -194 0 0 0.15 0.15 {}
+T {l 16: slow rising edge} -1400 -54 0 0 0.15 0.15 {}
+T {l 16: slow falling edge} -1400 66 0 0 0.15 0.15 {}
+T {min switch} -1400 206 0 0 0.15 0.15 {}
+T {min switch} -1160 -194 0 0 0.15 0.15 {}
+T {l 16: slow rising edge} -1160 -54 0 0 0.15 0.15 {}
+T {l 16: slow falling edge} -1160 66 0 0 0.15 0.15 {}
+T {min switch} -1160 206 0 0 0.15 0.15 {}
+T {gate load: about 50 ns edges} -1080 346 0 0 0.15 0.15 {}
