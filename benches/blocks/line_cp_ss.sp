@@ -1,4 +1,5 @@
 * charge pump: up and down steps on the hold capacitor from the detector's own pulses
+* cp 44 devices; 2.23 Newton iterations a point over about 95,400 points at these settings
 .include ../../build/models/ss.spice
 .include ../../build/xschem/schmitt.spice
 .include ../../build/xschem/pd.spice

@@ -1,6 +1,7 @@
 * ref, seq and preset replica start-up, trim codes 0 7 15, 27 C 1.8 V
 * run from build/work/<name>: ngspice -b ../../../benches/blocks/refseq.sp
 * for ss, include ss.spice instead of tt.spice
+* ref 82 devices, vpre 24; 2.30 Newton iterations a point at codes 7 and 15, 2.33 at code 0
 .include ../../models/tt.spice
 .include ../../xschem/ref.spice
 .include ../../xschem/seq.spice
