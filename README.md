@@ -142,7 +142,7 @@ packet run's lock plot, needs matplotlib; no plot is committed yet.
 |---|---|---|
 | one trim trial (50 us simulated) | 293 s at tt and code 6 (18,043 time points, 4.71 Newton iterations a point) | one trial deck outside CI, with three other runs sharing the cores |
 | one packet run at tt (352 us simulated) | not run with this build | |
-| the whole sign-off run (refstart and window at tt, slow and fast) | 7.1 minutes wall, 12.1 CPU-minutes for all of .ci/run | .ci/run on a clean clone with an empty HOME, this build |
+| the whole sign-off run (refstart and window at tt, slow and fast) | 6.7 minutes wall, 10.7 CPU-minutes for all of .ci/run | .ci/run on a clean clone with an empty HOME, the last commit of this build but this table |
 
 The rates, hold and open-loop benches are built but not in the sign-off run: with a trim
 search of 16 such trials each, they do not fit it (signoff/pending).
