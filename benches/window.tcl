@@ -53,21 +53,51 @@ proc run_window {name vtune rises rst stop save} {
     spice::read_data [file join $dir data.txt]
 }
 
-# search vtune for w9 at 4.5 chips after launch. The reference moves the cell delay by
-# about 6 percent for 6 us after EN, so the search and the pairs both start at 8 us.
+# Time from launch to the first w9 rise, or 1 s when the chain is too slow to reach w9
+# within the run. The reference moves the cell delay by about 6 percent for 6 us after EN,
+# so the search and the pairs both start at 8 us.
 set rst [list 0 $vdd 8e-6 $vdd 8.02e-6 0]
+proc ninth {name vtune} {
+    global vdd rst code
+    set data [run_window $name $vtune {9e-6} $rst 18e-6 {v(launch) v(w9)}]
+    set t_launch [sauna::first_edge $data v(launch) $vdd 1]
+    set nine 1.0
+    foreach edge [measure::after_time [sauna::edges $data v(w9) $vdd] $t_launch] {
+        if {[lindex $edge 1] > 0} { set nine [expr {[lindex $edge 0] - $t_launch}]; break }
+    }
+    bench::note [format "code %d, vtune %.4f V: w9 %.4g us after launch" $code $vtune [expr {$nine * 1e6}]]
+    return $nine
+}
+
+# a code whose vtune range holds a 500 ns cell: a lower code gives a shorter delay
+set runs 0
+while 1 {
+    if {[incr runs] > 8} { error "window: no code puts 4.5 chips inside the vtune range" }
+    if {[ninth slow$runs 0.0] < 4.5 * $T} {
+        if {$code >= 15} { error "window: the chain is faster than 4.5 chips at code 15 and vtune 0" }
+        incr code
+        continue
+    }
+    if {[ninth fast$runs $vdd] > 4.5 * $T} {
+        if {$code <= 0} { error "window: the chain is slower than 4.5 chips at code 0 and vtune at vdd" }
+        incr code -1
+        continue
+    }
+    break
+}
+
+# vtune for w9 at 4.5 chips after launch
 set low 0.0
 set high $vdd
 set vtune ""
+set found 0
 for {set step 0} {$step < 14} {incr step} {
     set vtune [expr {($low + $high) / 2.0}]
-    set data [run_window search$step $vtune {9e-6} $rst 18e-6 {v(launch) v(w9)}]
-    set t_launch [sauna::first_edge $data v(launch) $vdd 1]
-    set nine [expr {[sauna::first_edge $data v(w9) $vdd 1 $t_launch] - $t_launch}]
-    bench::note [format "vtune %.4f V: w9 %.4g us after launch" $vtune [expr {$nine * 1e6}]]
-    if {abs($nine - 4.5 * $T) < 0.005 * $T} break
+    set nine [ninth search$step $vtune]
+    if {abs($nine - 4.5 * $T) < 0.005 * $T} { set found 1; break }
     if {$nine > 4.5 * $T} { set low $vtune } else { set high $vtune }
 }
+if {!$found} { error "window: the vtune search did not bring w9 within 0.5 percent of 4.5 chips" }
 
 # the pairs, each after a clear by rst
 set rises {}

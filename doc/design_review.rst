@@ -193,14 +193,20 @@ signoff/pending.
    * - L7
      - After EN falls with DIN active, ramps crawl and the macro draws 29 uW at ff.
      - serious
-     - Not fixed: the selector cell's rst forces q only. The RS-latch cell that held both
-       ramps in rst (1.35 nA with EN low and DIN toggling in line_core.sp) did not land.
-     - packet's ``off_nw`` drops EN with DIN toggling; pending (``power_down``).
+     - rst turns on a minimum nfet from each cell's sink node to vss, and the Schmitt
+       buffer is gated by rst, so every cell rests with its input low and its selected ramp
+       empty. Off power is 6.1 nW at tt and 1.9 nW at slow. At fast it is 542 nW of
+       leakage with every node at a rail, against the project's 50 nW.
+     - powerdown bench at every corner (``off_power``); pending (``sauna:spec:off_power``).
    * - L8
      - rst releases the line with ramps already running.
      - medium
-     - rst now falls about 4 ns after PRESET; the cell's rst still holds q only.
-     - packet's ``release_error_pct``; pending (``release``).
+     - rst holds DI low through the Schmitt buffer and empties the ramps, and falls about
+       4 ns after PRESET, so the line starts from rest. The first Q2 lag after release is
+       within 3 percent of the next at tt and slow, but 13 percent short at fast, where
+       PRESET falls before ntrim has settled.
+     - powerdown bench at every corner (``release_error``); pending
+       (``sauna:spec:release_error``, ``bias_at_release``).
    * - L9
      - The reference's start-up figure was trapezoidal ringing of the probe.
      - medium

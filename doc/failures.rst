@@ -321,3 +321,21 @@ Threshold-referenced preset moved the ratio d_max/d_pre
   codes at ss (2) and ff (13) lay too near the ends of the range. The change did not
   land. Taking the line's fixed current from the same string would keep the ratio, but
   it drops the PTAT fixed part that the plan asks for, so the choice is left open.
+
+Ramps crawled after EN fell with DIN active
+  The selector cell's rst only forced q low. When EN fell with DIN toggling, the ramp that
+  the input had selected kept discharging on a collapsing ntrim and vtune, so its detector
+  sat near mid-rail (29 uW at ff in the first landing's review). rst now also turns on a
+  minimum nfet from each cell's sink node to vss, so the selected ramp empties within
+  nanoseconds, and the Schmitt buffer is gated by rst instead of en_i, so DI stays low
+  while PRESET is high and after EN falls and every cell rests with its input low. Power
+  with EN low is 6.1 nW at tt (powerdown bench, schematic). A line released by rst starts
+  from rest, and its first edge comes a cell delay after the first DI edge.
+
+Leakage with EN low at the fast corner
+  With every node at a rail after EN falls, the macro draws 542 nW at ff, 70 C and
+  1.98 V (powerdown bench), against 50 nW. A deck with a supply for each block gave seq
+  58 nA, matcher 78 nA, window 49 nA, Schmitt 48 nA and core 40 nA, the off-state leakage
+  of minimum-length logic devices, the widest of them (W = 1.68 and 2 um drivers in the
+  Schmitt and sequencer) the worst. No fix is in yet. A long-channel supply switch for
+  the logic, or long-channel off devices in each leaf, is needed.

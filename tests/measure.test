@@ -51,6 +51,29 @@ test lags-1 {each output edge is paired with the input edge of its own direction
     set lags [measure::lags [din_edges 4] [q2_edges {0.03 -0.02}] $T]
     list [near [lindex $lags 0 2] 1.03e-6 1e-15] [near [lindex $lags 1 2] 0.98e-6 1e-15]
 } {1 1}
+test preceding-1 {a line of unknown delay: each output edge against the last input edge of its direction} {
+    # taps 0.43 chip behind rising and 0.50 chip behind falling DIN edges
+    set outputs [list [list [expr {0.43 * $T}] 1] [list [expr {1.50 * $T}] -1] [list [expr {2.43 * $T}] 1]]
+    set lags [measure::preceding_lags [din_edges 4] $outputs]
+    list [near [lindex $lags 0 2] 0.43e-6 1e-15] [near [lindex $lags 1 2] 0.50e-6 1e-15] [near [lindex $lags 2 2] 0.43e-6 1e-15]
+} {1 1 1}
+test preceding-2 {a lag of more than a chip is not halved} {
+    set lags [measure::preceding_lags [din_edges 4] [list [list [expr {1.45 * $T}] 1]]]
+    near [lindex $lags 0 2] 1.45e-6 1e-15
+} 1
+test preceding-3 {an output edge of the other direction pairs with the other input edges} {
+    set lags [measure::preceding_lags [din_edges 4] [list [list [expr {2.2 * $T}] -1]]]
+    near [lindex $lags 0 2] 1.2e-6 1e-15
+} 1
+test preceding-4 {an output edge before any input edge of its direction has no source} {
+    lindex [measure::preceding_lags [din_edges 4] [list [list [expr {0.5 * $T}] -1]]] 0 1
+} {}
+test preceding-5 {no input edges fail} -body {
+    measure::preceding_lags {} [list [list 1e-6 1]]
+} -returnCodes error -match glob -result {*no input*}
+test preceding-6 {a garbled edge fails} -body {
+    measure::preceding_lags [din_edges 2] [list [list x 1]]
+} -returnCodes error -match glob -result {*not an edge*}
 test lock-1 {lock starts at the first of 20 edges within 5 percent} {
     # eight edges 8 percent late, then alternating 3 percent either way
     set errors [concat [lrepeat 8 0.08] [lrepeat 15 0.03 -0.03]]

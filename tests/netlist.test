@@ -7,7 +7,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 set ports {
     ref        {en_i trim[3] trim[2] trim[1] trim[0] nbias ntrim ntimer vdd vss}
     seq        {en ntrim en_i preset rst vdd vss}
-    schmitt    {din en_i di vdd vss}
+    schmitt    {din rst di vdd vss}
     delay_cell {in q ntrim vtune rst vdd vss}
     pd         {di q2 te rst up dn nbias vdd vss}
     cp         {up dn te nbias vtune vdd vss}

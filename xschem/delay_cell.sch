@@ -285,3 +285,11 @@ T {twice min: drives the line} 3470 -60 0 0 0.2 0.2 {}
 T {nor pull-down, minimum size} 3470 120 0 0 0.2 0.2 {}
 T {reset pull-down, minimum size} 3650 120 0 0 0.2 0.2 {}
 T {output nor with reset} 3380 -440 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 250 0 0 {name=M31 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 1280 220 1280 170 {lab=sn}
+N 1280 280 1280 360 {lab=vss}
+N 1280 250 1300 250 {lab=vss}
+N 1240 250 1200 250 {lab=rst}
+C {lab_pin.sym} 1300 250 0 1 {name=l90 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1200 250 0 0 {name=l91 sig_type=std_logic lab=rst}
+T {min size: empties the ramps in rst} 1290 310 0 0 0.2 0.2 {}

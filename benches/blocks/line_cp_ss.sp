@@ -33,7 +33,7 @@ vte tsrc 0 pwl(
 + 0n 1.62 1000n 1.62 1020n 1.62 10500n 1.62 10520n 0 15500n 0 15520n 1.62 25000n 1.62 
 + 25020n 0 30000n 0 30020n 1.62 39500n 1.62 39520n 0)
 rdin dsrc din 1k
-xsch din vl di vl 0 schmitt
+xsch din 0 di vl 0 schmitt
 rq2 qsrc q2 1k
 rte tsrc te 1k
 vrst rst 0 0

@@ -74,7 +74,7 @@ vrst rsrc 0 pwl(
 vte tsrc 0 pwl(
 + 0n 1.8 85500n 1.8 85520n 0)
 rdin dsrc din 1k
-xsch din vl di vl 0 schmitt
+xsch din 0 di vl 0 schmitt
 rq2 qsrc q2 1k
 rte tsrc te 1k
 rrst rsrc rst 1k

@@ -16,10 +16,10 @@ vl vl 0 1.8
 vdin dsrc 0 pwl(0 0 0.5u 0 2.5u 1.8 4.5u 0 5u 0 5.02u 1.8 6u 1.8 6.02u 0 7u 0 7.02u 1.8 8u 1.8 8.02u 0
 + 9u 0 9.02u 0.9 10u 0.9 10.02u 1.8 10.5u 1.8 10.52u 0 11u 0 11.02u 0.9)
 rdin dsrc din 1k
-ven esrc 0 pwl(0 0 0.1u 0 0.12u 1.8 8.5u 1.8 8.52u 0)
-ren esrc en_i 1k
+vrst rsrc 0 pwl(0 1.8 0.1u 1.8 0.12u 0 8.5u 0 8.52u 1.8)
+rrst rsrc rst 1k
 
-xdut din en_i di vdd 0 schmitt
+xdut din rst di vdd 0 schmitt
 * first delay cell input and the pd
 xl1 di vl 0 loadinv
 xl2 di vl 0 loadinv

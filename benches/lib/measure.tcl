@@ -94,6 +94,34 @@ proc measure::lags {inputs outputs nominal} {
     return $result
 }
 
+# lag of each output edge behind the latest input edge of its own direction before it, for
+# a line whose delay is not known but lies under two chips: list of {t_out t_in lag}
+proc measure::preceding_lags {inputs outputs} {
+    foreach edge [concat $inputs $outputs] {
+        if {[llength $edge] != 2 || ![measure::is_number [lindex $edge 0]] || [lindex $edge 1] ni {1 -1}} {
+            error "measure: '$edge' is not an edge"
+        }
+    }
+    if {![llength $inputs]} {
+        error "measure: no input edges"
+    }
+    set result {}
+    foreach edge $outputs {
+        lassign $edge t dir
+        set source ""
+        foreach input $inputs {
+            lassign $input ti di
+            if {$di == $dir && $ti < $t} { set source $ti }
+        }
+        if {$source eq ""} {
+            lappend result [list $t "" ""]
+        } else {
+            lappend result [list $t $source [expr {$t - $source}]]
+        }
+    }
+    return $result
+}
+
 # time of the first output edge that starts `count` consecutive edges whose lag is
 # within tol (a fraction) of the period
 proc measure::lock_time {lags period tol count} {
