@@ -339,3 +339,15 @@ Leakage with EN low at the fast corner
   of minimum-length logic devices, the widest of them (W = 1.68 and 2 um drivers in the
   Schmitt and sequencer) the worst. No fix is in yet. A long-channel supply switch for
   the logic, or long-channel off devices in each leaf, is needed.
+
+A floor ramp on nbias did not hold PRESET for the bias
+  PRESET falls before ntrim has settled at low codes, because the sequencer's ramp runs
+  on the overshooting trimmed bias. A second ramp, one nbias unit on a 15 um square MIM,
+  was put in series with the release detector, so that PRESET fell only when both ramps
+  had tripped (refstart outside CI, schematic). At tt the unit current was then within
+  1.4 percent at release at codes 0 and 15, against +21 percent before. But the untrimmed
+  ramp took 11.5 us at tt, 18.1 us at slow and 5.6 us at fast, so at fast, where the bias
+  settles slowest against its current, ntrim was still 6.6 and 8.2 percent high. At slow
+  the last excursion of ntrim outside 2 percent came with the release itself, 18.2 and
+  24.1 us after EN, so the start-up time rose from 11.3 to 24 us against the 20 us row. The change did not land (attempt 1 of
+  bias_at_release).
