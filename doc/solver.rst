@@ -56,6 +56,55 @@ reference with its ntimer branch and the new pump), run at tt outside CI:
      - 3.27
      - 248
 
+With the Schmitt buffer gated by rst and the cells' sink pull-down (the present build),
+run at tt outside CI:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Settings
+     - Decisions and figures
+     - Time points
+     - Newton iterations a point
+     - CPU (s)
+   * - trim trial, code 6
+     - benches'
+     - WAKE low after the preamble, high after the codes
+     - 17,673
+     - 4.68
+     - 329
+   * - same
+     - tight
+     - same
+     - 50,528
+     - 3.21
+     - 712
+   * - powerdown bench (``tclsh tools/standalone.tcl tt benches/powerdown.tcl``)
+     - benches'
+     - release_error_pct 3.0, off_nw 6.06
+     - 14,341 (EN falling at 20.5 us)
+     - 4.12
+     - 223
+   * - same, with SAUNA_SOLVER=tight
+     - tight
+     - release_error_pct 7.96, off_nw 6.08
+     - 49,601
+     - 3.12
+     - 712
+   * - window bench at tt, slow and fast
+     - benches'
+     - WAKE at 4.6, 5.0 and 5.4 chips only, at each corner
+     - 20,616 for the pairs at fast
+     - 5.55
+     - 187 for the pairs at fast
+
+The first Q2 lag after release moved by 43 ns between the two settings (866 and 824 ns),
+while the third lag agreed within 2 ns, so the release figure carries about 5 points of
+solver error, and its margin to 10 percent is not trusted beyond that. The powerdown run
+at the benches' settings above ended EN 2 us earlier than the bench now does. The window
+bench has not been compared at slow and fast.
+
 The comparisons below were made with earlier builds.
 
 One trim trial at tt, code 6, 1.8 V and 27 C, with the detector, pump and matcher of this
