@@ -18,8 +18,9 @@ lock time (within 2 us) and pass table.
 Comparison
 ----------
 
-With the present build (selector cell, redrawn matcher with its launch pulse, the
-reference with its ntimer branch and the new pump), run at tt outside CI:
+With the build before the rst-gated Schmitt buffer (selector cell, redrawn matcher with
+its launch pulse, the reference with its ntimer branch and the new pump), run at tt
+outside CI:
 
 .. list-table::
    :header-rows: 1
