@@ -1,5 +1,6 @@
-* delay_cell block bench: nine cells of the core at vtune preset by vpre, 40 preamble chips
-* delay_cell 32 devices, core 292, with ref, seq, vpre, schmitt and the tap loads 453; DEVICES_AND_ITERATIONS
+* delay_cell block bench: nine cells of the core at vtune preset by vpre, on alternating chips
+* 454 devices (core 292, ref, seq, vpre, schmitt, tap loads); at tt 24,954 time points at
+* 3.50 Newton iterations a point, 3.45 at slow and 3.70 at fast
 .include $ROOT/spice/core.spice
 .option method=gear reltol=1e-3 chgtol=1e-16 bypass=0 acct
 
@@ -21,8 +22,8 @@ xseq en ntrim en_i preset rst vdd 0 seq
 xvpre preset ntrim vtune vdd 0 vpre
 xlw 0 ntimer 0 0 sky130_fd_pr__nfet_01v8 W=36 L=2 nf=1 ad=10.4 as=10.4 pd=72.58 ps=72.58 nrd=0.0081 nrs=0.0081 sa=0 sb=0 sd=0
 
-* alternating chips from 20 us through the schmitt
-vdin dinsrc 0 pulse(0 {vdd} 19.99u 20n 20n 980n 2u)
+* alternating chips from 24 us through the schmitt
+vdin dinsrc 0 pulse(0 {vdd} 23.99u 20n 20n 980n 2u)
 rdin dinsrc din 1k
 xsch din en_i di vdd 0 schmitt
 
@@ -56,12 +57,13 @@ cntrim ntrim 0 45f
 .control
 set num_threads=1
 save vdd di q1 q2 q3 q4 q5 q6 q7 q8 q9 vtune ntrim preset
-tran 5n 42.5u 0 5n
+tran 5n 50u 0 5n
 rusage tranpoints traniter trantime
 meas tran supply find v(vdd) at=1u
 let half = supply / 2
 meas tran preset_fall when v(preset)=$&half fall=1
-meas tran vtune_v find v(vtune) at=20u
+let preset_us = preset_fall * 1e6
+meas tran vtune_v find v(vtune) at=24u
 
 * each cell's delay on rising and falling edges, din crossings 3 to 18
 let rise = vector(10) * 0
@@ -96,9 +98,9 @@ let delay_rise_ns = mean(rise[1,9]) * 1e9
 let delay_fall_ns = mean(fall[1,9]) * 1e9
 
 * ntrim with the line running
-meas tran ntrim_max max v(ntrim) from=21u to=42u
-meas tran ntrim_min min v(ntrim) from=21u to=42u
+meas tran ntrim_max max v(ntrim) from=25u to=49u
+meas tran ntrim_min min v(ntrim) from=25u to=49u
 let ntrim_pp_mv = (ntrim_max - ntrim_min) * 1e3
-print rise_fall_pct delay_rise_ns delay_fall_ns ntrim_pp_mv
+print rise_fall_pct delay_rise_ns delay_fall_ns ntrim_pp_mv preset_us
 .endc
 .end

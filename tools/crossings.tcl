@@ -111,7 +111,7 @@ proc start_next {} {
     while {$running < 2 && [llength $queue]} {
         set dir [lindex $queue 0]
         set queue [lrange $queue 1 end]
-        set command "cd [list $dir] && exec /usr/bin/time -f {%U %S} -o cpu.txt ngspice -b run.sp > run.log 2>&1"
+        set command "cd [list $dir] && exec /usr/bin/time -f '%U %S' -o cpu.txt ngspice -b run.sp > run.log 2>&1"
         set channel [open |[list sh -c $command] r]
         fconfigure $channel -blocking 0
         fileevent $channel readable [list finished $channel $dir]
