@@ -29,8 +29,8 @@ set benches {
 set figures {
     pd      {flip_rise_ns flip_fall_ns flips_rise flips_fall pulses_te_low}
     cp      {up_mv_0p4 dn_mv_0p4 ratio_0p4 up_mv_0p65 dn_mv_0p65 ratio_0p65 up_mv_0p9 dn_mv_0p9 ratio_0p9}
-    matcher {pass_50ns pass_150ns pass_350ns launch_350ns}
-    line    {rise_fall_pct delay_rise_ns delay_fall_ns ntrim_pp_mv}
+    matcher {pass_50ns pass_150ns pass_350ns launch_350ns filter_ns}
+    line    {rise_fall_pct delay_rise_ns delay_fall_ns ntrim_pp_mv preset_us}
     refseq  {start_us preset_us err_at_preset_pct}
     schmitt {vth_up vth_dn hyst}
 }
