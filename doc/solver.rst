@@ -56,6 +56,48 @@ reference with its ntimer branch and the new pump), run at tt outside CI:
      - 3.27
      - 248
 
+The block benches of the sign-off run (benches/pd.sp, cp.sp, matcher.sp and line.sp) were
+run at tt at their own settings under ``signoff sim`` and at the tight settings with
+``tclsh tools/crossings.tcl tight``, both on the schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figures, benches' settings
+     - Figures, tight
+     - Time points, benches' and tight
+     - Newton iterations a point, benches' and tight
+     - CPU (s), benches' and tight
+   * - pd (2 ns step)
+     - flips -7.12 and 0.10 ns, one flip each way, no pulse with TE low
+     - flips -7.15 and 0.08 ns, one flip each way, no pulse with TE low
+     - 88,735 and 305,252
+     - 2.86 and 2.45
+     - 109 and 415
+   * - cp (2 ns step)
+     - down over up 1.029, 1.033, 1.036
+     - 1.030, 1.034, 1.036
+     - 17,493 and 65,149
+     - 2.42 and 2.21
+     - 46 and 203
+   * - matcher (2 ns step)
+     - passes 0, 0, 1; filter 316 ns
+     - passes 0, 0, 1; filter 316 ns
+     - 17,975 and 62,123
+     - 2.71 and 2.37
+     - 96 and 268
+   * - line (5 ns step)
+     - rising against falling 3.39 percent, ntrim 12.1 mV
+     - 3.32 percent, 12.2 mV
+     - 24,954 and 77,238
+     - 3.50 and 2.83
+     - 92 and 228
+
+Every decision is the same both ways. With one flip each way in both runs and the flip in
+the same 5 ns step, every edge of the detector's sweep was decided alike. CPU at the
+benches' settings is ngspice's transient analysis time.
+
 The comparisons below were made with earlier builds.
 
 One trim trial at tt, code 6, 1.8 V and 27 C, with the detector, pump and matcher of this

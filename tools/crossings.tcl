@@ -35,7 +35,7 @@ set figures {
     schmitt {vth_up vth_dn hyst}
 }
 
-# the rows of signoff/sauna.toml, and the reference's start-up and the schmitt's hysteresis
+# the rows of signoff/sauna.toml and the reference's start-up row
 set limits {
     flip_rise_ns {-10 10} flip_fall_ns {-10 10} flips_rise {1 1} flips_fall {1 1}
     pulses_te_low {{} 0} ratio_0p4 {0.9 1.1} ratio_0p65 {0.9 1.1} ratio_0p9 {0.9 1.1}
