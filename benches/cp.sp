@@ -1,6 +1,6 @@
 * cp block bench: up and down steps on the hold capacitor at vtune 0.4, 0.65 and 0.9 V
-* 500 devices (three pumps of 44 with their detectors, ref 82, schmitt 10); at tt 17,493
-* time points at 2.42 Newton iterations a point, 2.41 to 2.42 at slow and fast
+* 500 devices (three pumps of 44 with their detectors, ref 82, schmitt 10), 17,493 time
+* points at tt with 2.42 Newton iterations a point, 2.41 to 2.42 at slow and fast
 .option method=gear reltol=1e-3 chgtol=1e-16 bypass=0 acct
 
 vdd vdd 0 {vdd}
@@ -23,8 +23,9 @@ xlt 0 ntrim 0 0 sky130_fd_pr__nfet_01v8 W=30 L=2 nf=1 ad=8.7 as=8.7 pd=60.58 ps=
 xlw 0 ntimer 0 0 sky130_fd_pr__nfet_01v8 W=36 L=2 nf=1 ad=10.4 as=10.4 pd=72.58 ps=72.58 nrd=0.0081 nrs=0.0081 sa=0 sb=0 sd=0
 xlb 0 nbias 0 0 sky130_fd_pr__nfet_01v8 W=6 L=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.048 nrs=0.048 sa=0 sb=0 sd=0
 
-* di from din through the schmitt; from 20 us, up on a rising edge, down on a falling one,
-* down on a rising one and up on a falling one, twice (q2 50 ns late for up, early for down)
+* din edges from 20 us through the schmitt, deciding up on a rising edge, down on a falling
+* one, down on a rising one and up on a falling one, twice (q2 50 ns late for up, early for
+* down)
 vdi disrc 0 pwl(
 + 0n 0 19990n 0 20010n {vdd} 20990n {vdd} 21010n 0 21990n 0 22010n {vdd} 22990n {vdd}
 + 23010n 0 23990n 0 24010n {vdd} 24990n {vdd} 25010n 0 25990n 0 26010n {vdd} 26990n {vdd}
@@ -67,7 +68,7 @@ save vtune_0p4 vtune_0p65 vtune_0p9
 tran 2n 28.5u 0 2n
 rusage tranpoints traniter trantime
 
-* step of each edge, summed by direction; edges 0, 3, 4 and 7 are up
+* step of each edge, summed by direction (edges 0, 3, 4 and 7 are up)
 foreach level 0p4 0p65 0p9
   let up_sum = 0
   let dn_sum = 0

@@ -1,12 +1,12 @@
 * delay_cell block bench: nine cells of the core at vtune preset by vpre, on alternating chips
-* 454 devices (core 292, ref, seq, vpre, schmitt, tap loads); at tt 24,954 time points at
+* 454 devices (core 292, ref, seq, vpre, schmitt, tap loads), 24,954 time points at tt with
 * 3.50 Newton iterations a point, 3.45 at slow and 3.70 at fast
 .include $ROOT/spice/core.spice
 .option method=gear reltol=1e-3 chgtol=1e-16 bypass=0 acct
 
 vdd vdd 0 {vdd}
 
-* en at 1 us; trim code 6 through 10 kohm
+* en at 1 us, trim code 6 through 10 kohm
 ven ensrc 0 pwl(0 0 1u 0 1.02u {vdd})
 ren ensrc en 1k
 vt3 t3src 0 0
@@ -65,7 +65,9 @@ meas tran preset_fall when v(preset)=$&half fall=1
 let preset_us = preset_fall * 1e6
 meas tran vtune_v find v(vtune) at=24u
 
-* each cell's delay on rising and falling edges, din crossings 3 to 18
+* each cell's delay on rising and falling edges, din crossings 3 to 18. Crossing n of a
+* tap belongs to crossing n of di only while every tap rests low until din's first edge,
+* so PRESET must fall before 24 us (preset_us)
 let rise = vector(10) * 0
 let fall = vector(10) * 0
 let n = 3

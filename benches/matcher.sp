@@ -1,6 +1,6 @@
 * matcher block bench: MATCH pulses of 50, 150 and 350 ns at the glitch filter
-* 678 devices (matcher 109, timer chain 352, detector, pump, ref); at tt 17,975 time points
-* at 2.71 Newton iterations a point, 2.25 at slow and 2.56 at fast
+* 678 devices (matcher 109, timer chain 352, detector, pump, ref), 17,975 time points at tt
+* with 2.71 Newton iterations a point, 2.25 at slow and 2.56 at fast
 .include $ROOT/spice/window.spice
 .option method=gear reltol=1e-3 chgtol=1e-16 bypass=0 acct
 

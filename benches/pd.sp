@@ -1,5 +1,5 @@
 * pd block bench: decision against q2 skew after rising and falling di edges, te high and low
-* 230 devices (pd 86, its pump 44, ref 82, schmitt 10); at tt 88,735 time points at 2.86
+* 230 devices (pd 86, its pump 44, ref 82, schmitt 10), 88,735 time points at tt with 2.86
 * Newton iterations a point, 2.83 to 2.86 at slow and fast
 .option method=gear reltol=1e-3 chgtol=1e-16 bypass=0 acct
 
@@ -23,9 +23,9 @@ xlt 0 ntrim 0 0 sky130_fd_pr__nfet_01v8 W=30 L=2 nf=1 ad=8.7 as=8.7 pd=60.58 ps=
 xlw 0 ntimer 0 0 sky130_fd_pr__nfet_01v8 W=36 L=2 nf=1 ad=10.4 as=10.4 pd=72.58 ps=72.58 nrd=0.0081 nrs=0.0081 sa=0 sb=0 sd=0
 xlb 0 nbias 0 0 sky130_fd_pr__nfet_01v8 W=6 L=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.048 nrs=0.048 sa=0 sb=0 sd=0
 
-* di from din through the schmitt; edges every 1 us from 15 us, two under rst, 82 with te
-* high sweeping q2 from 100 ns early to 100 ns late in 5 ns steps on each edge direction,
-* then 10 with te low
+* din edges every 1 us from 15 us, through the schmitt: two under rst, 82 with te high
+* sweeping q2 from 100 ns early to 100 ns late in 5 ns steps on each edge direction, then
+* 10 with te low
 vdi disrc 0 pwl(
 + 0n 0 14990n 0 15010n {vdd} 15990n {vdd} 16010n 0 16990n 0 17010n {vdd} 17990n {vdd}
 + 18010n 0 18990n 0 19010n {vdd} 19990n {vdd} 20010n 0 20990n 0 21010n {vdd} 21990n {vdd}

@@ -51,8 +51,9 @@ decks at tt with reltol 1e-4 at a quarter of their step.
 
 Every figure below is from the schematic, with the bias from the ref leaf at trim code 6
 (refseq: codes 0, 7 and 15). The columns tt, slow and fast come from ``signoff sim`` and
-are given for comparison. CPU is in seconds of one thread. For tt, slow and fast it is
-ngspice's transient analysis time.
+are given for comparison, and the script gives the same figures at tt. The tt column of
+refseq and the Schmitt trigger comes from the script. CPU is in seconds of one thread. For
+tt, slow and fast it is ngspice's transient analysis time.
 
 Detector (pd)
 -------------
@@ -325,37 +326,43 @@ Reference and sequencer (refseq)
 
 Start-up is the time from EN to the trimmed unit current within 2 percent of its value at
 38 to 40 us. The error at PRESET is that current's distance from its final value when
-PRESET falls. Each cell gives codes 0, 7 and 15.
+PRESET falls, held here to its budget of 2 percent at every code, although the budget
+names only the slow corner and codes 0 and 15. Each cell gives codes 0, 7 and 15.
 
 .. list-table:: refseq, schematic
    :header-rows: 1
 
    * - Figure
      - Row
+     - tt
      - ss_cold_high
      - ff_hot_low
      - ss_rc_low
      - ff_rc_high
    * - start-up (us)
      - at most 20
+     - 8.91, 9.17, 10.55
      - 8.67, 9.16, 10.14
      - 8.91, 9.25, 10.11
      - 7.45, 7.66, 8.72
      - 10.69, 11.17, 19.68
    * - PRESET after EN (us)
      -
+     - 5.47, 9.16, 15.55
      - 6.00, 10.71, 18.91
      - 4.03, 6.18, 9.92
      - 4.84, 7.49, 12.06
      - 6.02, 11.02, 19.68
    * - current error at PRESET (%)
      - budget 2
+     - **16.9**, **2.8**, 1.1
      - **10.8**, 1.5, 0.9
      - **42.5**, **12.3**, **3.3**
      - **16.1**, **3.1**, 1.3
      - **19.2**, **3.5**, 1.5
    * - CPU (s)
      -
+     - 5.0
      - 5.8
      - 4.8
      - 5.2
@@ -369,30 +376,35 @@ Schmitt trigger
 
    * - Figure
      - Row
+     - tt
      - ss_cold_high
      - ff_hot_low
      - ss_rc_low
      - ff_rc_high
    * - rising threshold (V)
      -
+     - 1.069
      - 1.172
      - 0.961
      - 1.076
      - 1.059
    * - falling threshold (V)
      -
+     - 0.568
      - 0.642
      - 0.510
      - 0.569
      - 0.567
    * - hysteresis (V)
      - at least 10 percent of VDD
+     - 0.501
      - 0.530
      - 0.451
      - 0.507
      - 0.492
    * - CPU (s)
      -
+     - 1.7
      - 1.4
      - 1.3
      - 1.7
@@ -424,8 +436,8 @@ ntrim kick
   corner and crossing. This row is pending (ntrim_kick).
 
 Bias at PRESET
-  At code 0 the unit current is 11 to 43 percent from its final value when PRESET falls,
-  against a budget of 2 percent, and at ff_hot_low even code 15 is 3.3 percent off. This
+  At code 0 the unit current is 11 to 43 percent from its final value when PRESET falls
+  (17 percent at tt), against a budget of 2 percent, and at ff_hot_low even code 15 is 3.3 percent off. This
   is the known bias_at_release item. Start-up itself meets 20 us everywhere, but at ff_rc_high code 15 takes 19.7 us.
 
 Preset delay at a fixed code

@@ -183,7 +183,7 @@ foreach {crossing bench dir} $runs {
     set cpu missing
     if {[file exists [file join $dir cpu.txt]]} {
         set channel [open [file join $dir cpu.txt]]
-        set cpu [expr [join [lrange [split [string trim [read $channel]]] end-1 end] +]]
+        set cpu [format %.1f [expr [join [lrange [split [string trim [read $channel]]] end-1 end] +]]]
         close $channel
     }
     puts [format "%-13s %-8s %-18s %s" $crossing $bench cpu_s $cpu]
