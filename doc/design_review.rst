@@ -152,16 +152,17 @@ signoff/pending.
      - serious
      - Q2 is sampled by a transmission-gate latch that closes on an edge flag common to
        both directions; flip points -7.0 and +0.15 ns.
-     - benches/blocks/logic_pd.sp and logic_pd_solver.sp at tt; corners pending
-       (``corners``).
+     - pd bench of the sign-off run at tt, slow and fast (``pd_flip_rise``,
+       ``pd_flip_fall``, ``pd_flips_rise``, ``pd_flips_fall``, ``pd_te_low``) and the
+       crossings run.
    * - L2
      - The pump's down step is 1.6 times its up step.
      - serious
      - One nfet unit carries both directions (up through a 1:1 pfet mirror that it keeps
        biased), steered by saturated switch pairs so the unit's drain does not move;
        down over up 1.01 to 1.06 at tt, ss and ff over vtune 0.4 to 0.9 V.
-     - benches/blocks/line_cp.sp, line_cp_ss.sp and line_cp_ff.sp (block benches
-       outside CI).
+     - cp bench of the sign-off run at tt, slow and fast (``cp_balance_0p4``,
+       ``cp_balance_0p65``, ``cp_balance_0p9``) and the crossings run.
    * - L3
      - Rising and falling delays differ by 3 to 5 percent and ntrim is kicked by 8 mV.
      - serious
@@ -169,14 +170,16 @@ signoff/pending.
        was built a second time and met its block benches (delays within 0.3 percent),
        but in the macro its latches flipped with their input at the benches' step, so
        the selector cell stays (failures document).
-     - benches/blocks/line_cell.sp and line_core.sp; pending (``cell_latch``,
-       ``ntrim_kick``).
+     - line bench of the sign-off run at tt, slow and fast (``line_rise_fall``,
+       ``line_ntrim_kick``), both pending with 3.4 percent and 12.1 mV at tt; pending
+       (``cell_latch``).
    * - L4
      - The glitch filter is timed by parasitics.
      - serious
-     - A MIM ramp on two nbias units, reset by MATCH falling; 277 ns at tt, 238 to 327 ns
-       from ff to ss.
-     - benches/blocks/logic_matcher_timing.sp and its ss and ff copies.
+     - A MIM ramp on two nbias units, reset by MATCH falling; 316 ns at tt, 210 ns at
+       fast and 463 ns at slow, so a 350 ns pulse is not passed at slow.
+     - matcher bench of the sign-off run at tt, slow and fast (``matcher_reject_50``,
+       ``matcher_reject_150``, ``matcher_pass_350``, the last pending).
    * - L5
      - The capture latch has no reset and WAKE is written against a keeper.
      - serious
