@@ -226,8 +226,10 @@ signoff/pending.
    * - L11
      - The trim trial passes at 14 of 16 codes.
      - medium
-     - The trial also reads WAKE low at the end of its preamble.
-     - ``make trim`` at tt; pending (``trim_selectivity``).
+     - The trial also reads WAKE low at the end of its preamble. ``make trim`` at tt now
+       passes codes 5 to 8 only and picks code 6 (outside CI, schematic).
+     - ``make trim`` at tt; the trim at slow and fast waits for the packet bench
+       (``cpu``).
    * - L12
      - The leaves read like netlists.
      - minor
