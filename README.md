@@ -93,7 +93,10 @@ without a packet are not stated yet; both wait for the corners (see Open items).
 When en rises, the reference starts and the sequencer raises PRESET. While PRESET is high
 the pump holds Vtune on VPRE, the voltage of a replica of the cells' variable device fed
 from the trimmed bias, so every cell sits at its preset delay. PRESET falls when a replica
-ramp on the trimmed bias crosses its threshold. The detector acts only on DIN edges that
+ramp on the trimmed bias crosses its threshold. rst, high while PRESET is high and while en
+is low, holds the Schmitt buffer's output low and empties each cell's selected ramp, so the
+line starts from rest when it is released and draws only leakage when en is low. The
+detector acts only on DIN edges that
 follow an edge one chip earlier (TE = Q1 xor Q3), so the loop acquires on the preamble and
 holds through data and idle. The matcher decodes MATCH = Q9 Q7 Q5 !Q3 Q1 through a glitch
 filter of about a quarter chip, launches the timer chain on a MATCH rise, and sets WAKE when
@@ -112,6 +115,9 @@ ngspice, and `trim::table_backend` reads a pass table (tests/trim.test).
 
     tclsh trim/trim.tcl table tests/cases/trim/centre_5_9.tbl
     make trim
+
+`make trim` at tt with this build passes codes 5, 6, 7 and 8 and picks code 6 (schematic,
+outside CI, 86 CPU-minutes for the 16 trials).
 
 ## Sign-off
 
