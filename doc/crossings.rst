@@ -55,6 +55,10 @@ are given for comparison, and the script gives the same figures at tt. The tt co
 refseq and the Schmitt trigger comes from the script. CPU is in seconds of one thread. For
 tt, slow and fast it is ngspice's transient analysis time.
 
+The tables were made before rst gated the Schmitt buffer and emptied the cells' ramps. The
+same command rerun on the present build at the four crossings changed no decision and
+moved each delay by at most 3 ns and ntrim's peak to peak by at most 0.8 mV.
+
 Detector (pd)
 -------------
 
@@ -433,12 +437,13 @@ Rising against falling delay
 
 ntrim kick
   ntrim moves 6.4 to 18.9 mV peak to peak with the line running, against 2 mV, at every
-  corner and crossing. This row is pending (ntrim_kick).
+  corner and crossing. This row is pending (line_ntrim_kick).
 
 Bias at PRESET
   At code 0 the unit current is 11 to 43 percent from its final value when PRESET falls
-  (17 percent at tt), against a budget of 2 percent, and at ff_hot_low even code 15 is 3.3 percent off. This
-  is the known bias_at_release item. Start-up itself meets 20 us everywhere, but at ff_rc_high code 15 takes 19.7 us.
+  (17 percent at tt), against a budget of 2 percent, and at ff_hot_low even code 15 is
+  3.3 percent off. This is the known bias_at_release item. Start-up itself meets 20 us
+  everywhere, but at ff_rc_high code 15 takes 19.7 us.
 
 Preset delay at a fixed code
   With trim code 6 the cell delay at VPRE ranges from 296 ns (fast) to 750 ns (slow) and
