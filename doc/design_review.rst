@@ -190,8 +190,10 @@ signoff/pending.
    * - L6
      - The preset moves by 16 percent each way over temperature.
      - serious
-     - Not fixed. The threshold-referenced preset is analysed in the preset document and
-       not built; the landed cell gives 571 ns at 0 C and 408 ns at 70 C at tt.
+     - Not fixed. A threshold-referenced preset was built twice (preset document); the
+       second met the preset budget on its bench at tt, ss and ff but released PRESET
+       before its bias string had settled, so neither landed. The macro gives 570 ns at
+       0 C and 408 ns at 70 C at tt and code 6.
      - benches/blocks/line_preset.sp; pending (``preset_temperature``).
    * - L7
      - After EN falls with DIN active, ramps crawl and the macro draws 29 uW at ff.

@@ -351,3 +351,14 @@ A floor ramp on nbias did not hold PRESET for the bias
   the last excursion of ntrim outside 2 percent came with the release itself, 18.2 and
   24.1 us after EN, so the start-up time rose from 11.3 to 24 us against the 20 us row. The change did not land (attempt 1 of
   bias_at_release).
+
+Threshold-referenced preset, second version, released the line off VPRE
+  The reference got a copy of the detector pfet at a quarter of a trimmed unit across an
+  18 MOhm res_high_po string, its core device went to L = 0.4 um so that the core's own
+  process drift cancels, and VPRE was fed 6 units of the string's current minus 4 units
+  of ntrim. On the preset bench d_pre held 465 to 545 ns over temperature and supply at
+  tt, ss and ff with d_max/d_pre 1.40 to 1.45 (preset document). But the string needs
+  about 10 us to settle from a cold start, so PRESET fell with vtune at 0.30 V instead of
+  about 0.54 V at codes 0 and 7 (refseq at tt and ss), which starts the loop near d_max,
+  outside the capture window. The reference's listening current also rose by 73 to 97 nA.
+  The change did not land (attempt 2 of preset_temperature).

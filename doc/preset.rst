@@ -52,43 +52,43 @@ longer by up to 2.2 percent, and by more than 2 percent at one code at ss and th
      - d_max/d_pre 27 C
      - d_max range (ns)
    * - tt
-     - 10
-     - 487
-     - 555
-     - 401
-     - 523
-     - 455
-     - 1.46
-     - 591 to 815
+     - 6
+     - 492
+     - 570
+     - 408
+     - 533
+     - 464
+     - 1.49
+     - 607 to 836
    * - ss
-     - 8
-     - 485
-     - 553
-     - 404
-     - 520
-     - 451
-     - 1.42
-     - 575 to 786
+     - 3
+     - 493
+     - 570
+     - 407
+     - 538
+     - 459
+     - 1.48
+     - 604 to 835
    * - ff
-     - 13
-     - 513
-     - 587
-     - 414
-     - 550
-     - 480
-     - 1.51
-     - 625 to 900
+     - 9
+     - 493
+     - 578
+     - 396
+     - 520
+     - 463
+     - 1.49
+     - 593 to 851
 
-The 16 codes span 265 to 657 ns at tt, 300 to 738 ns at ss and 234 to 576 ns at ff, in
-steps of 4 to 9 percent, so a few steps fall outside 6 to 8 percent. The centring code
-lies five codes inside the range at tt and seven at ss, but only two at ff, one short of
-the rule. Temperature moves the preset by plus 14 and minus 18 percent, about as much as
-in the first build, so the 70 C preset lies below 420 ns at every corner and the 0 C
-preset at ff is above 560 ns. Supply moves it by plus 7 and minus 7 percent, because the
-detector's trip current is set by a minimum-length nfet in series with the starving unit,
-whose overdrive shrinks with the ramp voltage near the trip. The ratio d_max/d_pre holds
-at every corner, and d_max stays inside 556 to 909 ns, with 900 ns at ff and 0 C. The
-temperature and ff rows are not met by the present design.
+The 16 codes span 350 to 870 ns at tt, 412 to 959 ns at ss and 289 to 723 ns at ff, in
+steps of 4.0 to 9.0 percent, so several steps fall outside 6 to 8 percent. The centring
+code lies three codes inside the range at ss, just on the rule. Temperature moves the
+preset by plus 16 and minus 17 percent, so the 70 C preset lies below 420 ns and the 0 C
+preset above 560 ns at every corner. Supply moves it by plus 8 and minus 6 percent,
+because the detector's trip current is set by a minimum-length nfet in series with the
+starving unit, whose overdrive shrinks with the ramp voltage near the trip. The ratio
+d_max/d_pre and the range of d_max hold at every corner. The temperature rows are not met
+by the present design. These figures are from the bench run of the present build on the
+schematic, outside CI.
 
 Threshold-referenced preset
 ---------------------------
@@ -117,5 +117,45 @@ that puts d_max near 570 ns at 70 C and 830 ns at 0 C with a 487 ns preset, insi
 909 ns but with little margin at the hot end. The fixed current
 must stay below :math:`k I_{vt}` at ff and 70 C with margin, or the subtraction runs out.
 
-The subtraction and the copy of the detector pfet are not built yet, so the figures above
-are those of the ntrim-fed replica.
+This preset has been built twice, and neither version is in the macro, so the figures
+above are those of the ntrim-fed replica. The first held d_pre within 494 to 529 ns but let
+d_max/d_pre spread from 1.27 at ss to 1.78 at ff, because d_pre followed C R while d_max
+kept the beta multiplier's law. The second also moved the beta multiplier's core device to
+L = 0.4 um, whose short-channel threshold shift cancels the core's own process drift, and
+fed VPRE with 6 units of the threshold current minus 4 units of ntrim. On the preset bench
+it met the budget at tt, ss and ff:
+
+.. list-table:: Threshold-referenced preset, second version (schematic, outside CI)
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - d_pre 27 C / 0 C / 70 C (ns)
+     - d_pre 1.62 V / 1.98 V (ns)
+     - d_max/d_pre 27 C
+     - d_max range (ns)
+   * - tt
+     - 7
+     - 494 / 492 / 494
+     - 531 / 465
+     - 1.43
+     - 583 to 811
+   * - ss
+     - 3
+     - 502 / 521 / 488
+     - 545 / 469
+     - 1.40
+     - 569 to 823
+   * - ff
+     - 12
+     - 506 / 510 / 509
+     - 535 / 478
+     - 1.45
+     - 598 to 844
+
+Its 18 MOhm string takes about 10 us to settle from a cold start, so in the reference and
+sequencer bench PRESET fell with vtune at 0.30 V instead of VPRE (0.54 V) at codes 0 and
+7, which releases the line near d_max, outside the capture window. Its branches also
+raised the reference's listening current from 71 to 119 nA to 144 to 216 nA. It needs a
+release of PRESET that waits for the string, or a shorter string at more current, before
+it can be tried in the macro.
