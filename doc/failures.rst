@@ -347,9 +347,9 @@ A floor ramp on nbias did not hold PRESET for the bias
   had tripped (refstart outside CI, schematic). At tt the unit current was then within
   1.4 percent at release at codes 0 and 15, against +21 percent before. But the untrimmed
   ramp took 11.5 us at tt, 18.1 us at slow and 5.6 us at fast, so at fast, where the bias
-  settles slowest against its current, ntrim was still 6.6 and 8.2 percent high. At slow
-  the last excursion of ntrim outside 2 percent came with the release itself, 18.2 and
-  24.1 us after EN, so the start-up time rose from 11.3 to 24 us against the 20 us row. The change did not land (attempt 1 of
+  settles slowest against its current, ntrim was still 6.6 and 8.2 percent high. (The
+  same run also showed the start-up time at slow rising to 24 us, which came from the
+  cells' new sink pull-down, see the next entry.) The change did not land (attempt 1 of
   bias_at_release).
 
 Threshold-referenced preset, second version, released the line off VPRE
@@ -362,3 +362,13 @@ Threshold-referenced preset, second version, released the line off VPRE
   about 0.54 V at codes 0 and 7 (refseq at tt and ss), which starts the loop near d_max,
   outside the capture window. The reference's listening current also rose by 73 to 97 nA.
   The change did not land (attempt 2 of preset_temperature).
+
+Sink pull-down kicked ntrim when rst fell
+  With the cells' sink pull-down switched by rst, the start-up time at slow rose from 11.3
+  to 24.1 us in the sign-off run's refstart, because the probe on ntrim left its 2 percent
+  band for about a nanosecond just after PRESET fell at code 15. The pull-down's channel
+  charge pulled every sink node to about -4.7 mV when rst fell in 1 ns, and the sink
+  devices' gate charge carried that onto ntrim. rst now falls through two long-channel
+  nfets (W = 0.42 um, L = 2 um) in about 14 ns while it still rises in about a nanosecond,
+  so the pull-down turns off slowly and returns its charge to vss. The sink nodes then dip
+  by 1.5 mV and the start-up time at slow is 11.3 us again (refstart outside CI).
