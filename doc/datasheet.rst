@@ -81,43 +81,19 @@ codes, and passes a code when WAKE is low at the end of the preamble and high 2 
 the codes. The reference's trimmed unit current falls geometrically with the code
 (refseq_codes block bench, tt, schematic).
 
-No trim search has completed with this build, so the trim codes per corner are not known.
+`make trim` at tt passes codes 5 to 8 and picks code 6 (schematic, outside CI). The trim
+has not been run at ss or ff with this build, because a search of 16 trials costs about
+86 CPU-minutes.
 
 Results
 -------
 
-The sign-off run judges the reference start-up and the timer window. Its figures are in
-the README's table of results, each with the run that made it. Block benches at tt, 27 C
-and 1.8 V (benches/blocks, schematic, chgtol 1e-16, outside CI) give:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Block
-     - Figure
-     - Value
-   * - delay_cell with ref and vpre
-     - preset delay at code 6: 27 C, 0 C, 70 C, 1.62 V, 1.98 V
-     - 494, 571, 408, 533, 465 ns
-   * - delay_cell with ref and vpre
-     - d_max/d_pre at code 6, 27 C
-     - 1.48
-   * - cp
-     - down step over up step at vtune 0.4, 0.6 and 0.9 V, tt / ss / ff
-     - 1.03, 1.03, 1.03 / 1.01, 1.01, 1.02 / 1.05, 1.06, 1.06
-   * - cp
-     - up and down step at tt
-     - 1.32 and 1.35 mV
-   * - pd
-     - flip point after rising and falling DI edges (Q2 lag against one chip)
-     - -7.0 and +0.15 ns, one flip each, no pulse with te low
-   * - matcher
-     - glitch filter at tt, ss, ff (MATCH pulses of 50 and 150 ns rejected, 350 ns passed)
-     - 277, 327, 238 ns
-   * - ref
-     - listening current at codes 0, 7, 15
-     - 119, 90, 71 nA
-
-A trim trial at tt and code 6 (the trial that the trim runs, outside CI) gives WAKE low at
-the end of the preamble and high after the codes at the benches' settings and at reltol
-1e-4 at a quarter of the step.
+The sign-off run judges the reference start-up, the timer window, release and power-down,
+and block benches of the detector, pump, matcher and line at tt, slow and fast. Its
+figures are in the README's table of results, each with the run that made it, all from the
+schematic. In that run the detector flips within -8.1 to +1.1 ns of zero skew after both
+DI edges, the pump's down step is 1.01 to 1.05 times its up step, and power with EN low is
+6.1 nW at tt, 1.9 nW at slow and 542 nW at fast, where leakage of minimum-length devices
+dominates. The preset testbench (benches/blocks/line_preset.sp, outside CI) gives at tt and
+code 6 a preset of 492 ns at 27 C, 570 ns at 0 C and 408 ns at 70 C, with d_max/d_pre
+1.49, and the reference draws 119, 90 and 71 nA at codes 0, 7 and 15.

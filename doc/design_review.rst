@@ -206,10 +206,11 @@ signoff/pending.
    * - L8
      - rst releases the line with ramps already running.
      - medium
-     - rst holds DI low through the Schmitt buffer and empties the ramps, and falls about
-       4 ns after PRESET, so the line starts from rest. The first Q2 lag after release is
-       within 3 percent of the next at tt and slow, but 13 percent short at fast, where
-       PRESET falls before ntrim has settled.
+     - rst holds DI low through the Schmitt buffer and empties the ramps, and falls in
+       about 14 ns, about 12 ns after PRESET, so the line starts from rest. The first Q2
+       lag after release is within 4.2 percent of the next of its direction at tt and
+       2.4 percent at slow, but 17.6 percent short at fast, where PRESET falls before ntrim
+       has settled.
      - powerdown bench at every corner (``release_error``); pending
        (``sauna:spec:release_error``, ``bias_at_release``).
    * - L9

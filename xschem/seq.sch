@@ -192,11 +192,11 @@ T {drives 50 ff} 5240 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 5400 0 0 0 {name=M24 W=0.42 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 5420 0 5440 0 {lab=vss}
 C {lab_pin.sym} 5440 0 0 1 {name=l35 sig_type=std_logic lab=vss}
-T {long l: rst falls in about 30 ns} 5440 80 0 0 0.2 0.2 {}
+T {long l: rst falls in about 15 ns} 5440 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 5600 0 0 0 {name=M25 W=0.42 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 5620 0 5640 0 {lab=vss}
 C {lab_pin.sym} 5640 0 0 1 {name=l36 sig_type=std_logic lab=vss}
-T {long l: rst falls in about 30 ns} 5640 -70 0 0 0.2 0.2 {}
+T {long l: rst falls in about 15 ns} 5640 -70 0 0 0.2 0.2 {}
 T {preset, then rst a few ns later} 3160 -350 0 0 0.3 0.3 {}
 N 3420 -30 3420 -110 {lab=vdd}
 N 3820 -30 3820 -110 {lab=vdd}

@@ -34,41 +34,42 @@ on a bias branch of its own decides WAKE.
 This build is not signed off, and the whole macro is not yet shown working in the sign-off
 run. Every bench runs with a charge tolerance of 1e-16 C, without which the latches of the
 detector and matcher changed state within one time step (doc/solver.rst). At that
-tolerance a trim trial of the macro costs about 290 s of CPU at tt, so the packet bench,
+tolerance a trim trial of the macro costs 235 to 425 s of CPU at tt, so the packet bench,
 with a trim search of 16 trials and a 352 us run at each corner, is not in the sign-off
 run, and neither are rates, hold and open-loop. Their rows stand on the pending list. The
 figures of the first landing's packet runs are withdrawn, because they came from settings
 under which the latches flipped by themselves.
 
-The sign-off run judges the reference start-up and the timer window. The figures below are
-from the sign-off run of this build on a clean clone (CI), all **schematic**
-(transistor-level leaves with estimated wire loads), none from the model or an extracted
-layout.
+The sign-off run judges the reference start-up, the timer window, release and power-down,
+and the block benches of the detector, pump, matcher and line. The figures below are from
+the sign-off run of this build on a clean clone (CI), all **schematic** (transistor-level
+leaves with estimated wire loads), none from the model or an extracted layout. Rows
+marked pending stand on signoff/pending with their reason.
 
-| Row | Limit | tt | slow | fast | Status |
+| Row (bench.figure) | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| ref_startup (refstart.start_us, worse of codes 0 and 15) | at most 20 us | 15.0 | 11.3 | 7.7 | met |
-| window_4p0, window_4p4 | no WAKE | no WAKE | | | met (tt only) |
-| window_4p6, window_5p0, window_5p4 | WAKE | WAKE | | | met (tt only) |
-| window_5p6 | no WAKE | no WAKE | | | met (tt only) |
+| ref_startup (refstart.start_us, worse of codes 0 and 15) | at most 20 us | 14.6 | 11.3 | 8.0 | met |
+| window_4p0, window_4p4 (no WAKE for MATCH rises 4.0 and 4.4 chips apart) | 0 | 0 | 0 | 0 | met |
+| window_4p6, window_5p0, window_5p4 (WAKE) | 1 | 1 | 1 | 1 | met |
+| window_5p6 (no WAKE) | 0 | 0 | 0 | 0 | met |
+| release_error (powerdown.release_error_pct, code 6) | at most 10 % | 4.2 | 2.4 | 17.6 | pending |
+| off_power (powerdown.off_nw, EN low after DIN activity, code 6) | at most 50 nW | 6.1 | 1.9 | 542 | pending |
+| pd_flip_rise, pd_flip_fall (pd.flip_rise_ns, flip_fall_ns) | -10 to 10 ns | -7.12, 0.09 | -8.05, -1.84 | -1.75, 1.14 | met |
+| pd_flips_rise, pd_flips_fall, pd_te_low | 1, 1, 0 | 1, 1, 0 | 1, 1, 0 | 1, 1, 0 | met |
+| cp_balance_0p4, 0p65, 0p9 (down step over up step) | 0.9 to 1.1 | 1.030, 1.034, 1.036 | 1.010, 1.016, 1.019 | 1.047, 1.051, 1.053 | met |
+| matcher_reject_50, matcher_reject_150 (MATCH pulses passed) | 0 | 0, 0 | 0, 0 | 0, 0 | met |
+| matcher_pass_350 | 1 | 1 | 0 | 1 | pending |
+| line_rise_fall (worst cell, code 6) | at most 2 % | 3.49 | 0.87 | 12.98 | pending |
+| line_ntrim_kick | at most 2 mV | 11.8 | 6.5 | 17.4 | pending |
 | every packet, rates, hold and open-loop row | see the limits | not run | | | pending (cpu) |
 
-Block benches at tt, 27 C and 1.8 V (benches/blocks, schematic, chgtol 1e-16, outside CI):
-
-| Block | Figure | Value |
-|---|---|---|
-| pd | flip point after rising and falling DI edges (q2 lag against one chip) | -7.0 and +0.15 ns, one flip each, no pulse with te low |
-| cp | down step over up step at vtune 0.4, 0.6 and 0.9 V, tt / ss / ff | 1.03, 1.03, 1.03 / 1.01, 1.01, 1.02 / 1.05, 1.06, 1.06 |
-| cp | up and down step at tt | 1.32 and 1.35 mV |
-| matcher | glitch filter at tt, ss and ff (50 and 150 ns rejected, 350 ns passed) | 277, 327, 238 ns |
-| ref | listening current at codes 0, 7 and 15 | 119, 90, 71 nA |
-| delay_cell, ref, vpre | preset delay at code 6: 27 C, 0 C, 70 C, 1.62 V, 1.98 V | 494, 571, 408, 533, 465 ns |
-| delay_cell, ref, vpre | d_max/d_pre at code 6, 27 C | 1.48 |
-
-A trim trial at tt and code 6 (the trial that the trim runs, outside CI) gives WAKE low at
-the end of the preamble and high after the codes, at the benches' settings and at reltol
-1e-4 at a quarter of the step. `make trim` at tt has not been run with this build (see
-signoff/pending).
+Outside CI, on the schematic at tt: `make trim` passes codes 5 to 8 and picks code 6; a
+trim trial at code 6 gives WAKE low at the end of the preamble and high after the codes at
+the benches' settings and at reltol 1e-4 at a quarter of the step (doc/solver.rst); the
+preset bench gives 492 ns at 27 C, 570 ns at 0 C and 408 ns at 70 C at code 6, with
+d_max/d_pre 1.49 (doc/preset.rst); the reference draws 119, 90 and 71 nA at codes 0, 7
+and 15. doc/crossings.rst holds the block benches at the crossings of the specification's
+ranges.
 
 ## Pins
 
@@ -146,9 +147,10 @@ packet run's lock plot, needs matplotlib; no plot is committed yet.
 
 | Run | Time | Source |
 |---|---|---|
-| one trim trial (50 us simulated) | 293 s at tt and code 6 (18,043 time points, 4.71 Newton iterations a point) | one trial deck outside CI, with three other runs sharing the cores |
+| one trim trial (50 us simulated) | 235 to 425 s at tt (13,200 to 19,300 time points, 4.6 to 4.7 Newton iterations a point) | `make trim` at tt, 16 trials three at a time, outside CI |
+| a trim search (16 trials) | 86 CPU-minutes at tt | the same `make trim` run |
 | one packet run at tt (352 us simulated) | not run with this build | |
-| the whole sign-off run (refstart and window at tt, slow and fast) | 6.7 minutes wall, 10.7 CPU-minutes for all of .ci/run | .ci/run on a clean clone with an empty HOME, the last commit of this build but this table |
+| the whole sign-off run (refstart, window, powerdown, pd, cp, matcher and line at tt, slow and fast) | 9.7 minutes wall, 62 CPU-minutes for all of .ci/run | .ci/run on a clean clone with an empty HOME, the last commit of this build but its docs |
 
 The rates, hold and open-loop benches are built but not in the sign-off run: with a trim
 search of 16 such trials each, they do not fit it (signoff/pending).
@@ -171,19 +173,23 @@ search of 16 such trials each, they do not fit it (signoff/pending).
 signoff/pending lists every row that is not met and every part not built yet, each with
 its reason; CI prints it. In short:
 
-- A trim trial costs about 290 s of CPU against 10 s, so the packet, rates, hold and
+- A trim trial costs 235 to 425 s of CPU against 10 s, so the packet, rates, hold and
   open-loop benches are not in the sign-off run, and wake, rejection, lock time, dither
   and power have no figure from this build.
 - The delay cell's output is a static selector of its two detector outputs rather than a
-  stored latch; a second stored-latch cell met its block benches but flipped in the macro
-  at the benches' time step. Its sinks kick ntrim by about 15 mV.
-- The preset moves by 14 to 18 percent over temperature; a threshold-referenced preset
-  held it but moved d_max/d_pre out of its range at ss and ff.
-- PRESET can fall before ntrim has settled (21 percent high at tt and code 0 in the
-  sign-off run's refstart).
+  stored latch. Its rising and falling delays differ by 3.5 percent at tt and 13 percent
+  at fast, and its sinks kick ntrim by 6 to 17 mV.
+- The preset moves by 16 percent each way over temperature. Two threshold-referenced
+  presets were built; the second met its budget on the preset bench but released PRESET
+  before its own bias had settled.
+- PRESET falls before ntrim has settled at low codes (23 percent high at tt and code 0),
+  so the first Q2 edge after release is 17.6 percent short at fast.
+- With EN low the macro draws 542 nW of leakage at fast against 50 nW.
+- The glitch filter runs on the untrimmed bias and passes a 350 ns MATCH pulse only at tt
+  and fast.
 - Not built yet: the SystemVerilog model and make model, make falsewake, the drawn core
-  and make layout, the planted faults, the runs at the crossings of the specification's
-  ranges, and the pin limits on preamble length and idle time.
+  and make layout, the planted faults, and the pin limits on preamble length and idle
+  time.
 
 doc/design_review.rst maps the plan's review findings to the benches and pending rows
 that cover them, and doc/failures.rst keeps each design failure with its cause and fix.
