@@ -104,7 +104,9 @@ The first Q2 lag after release moved by 43 ns between the two settings (866 and 
 while the third lag agreed within 2 ns, so the release figure carries about 5 points of
 solver error, and its margin to 10 percent is not trusted beyond that. The powerdown run
 at the benches' settings above ended EN 2 us earlier than the bench now does. The window
-bench has not been compared at slow and fast.
+bench at the tight settings (SAUNA_SOLVER=tight) gave the same six decisions at slow
+(code 7) and fast (code 10), with 54,900 and 59,393 time points for the pairs at 3.2 and
+3.3 Newton iterations a point, 349 and 390 s.
 
 The block benches of the sign-off run (benches/pd.sp, cp.sp, matcher.sp and line.sp) were
 run at tt at their own settings under ``signoff sim`` and at the tight settings with
