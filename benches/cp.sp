@@ -31,6 +31,7 @@ vdi disrc 0 pwl(
 + 23010n 0 23990n 0 24010n {vdd} 24990n {vdd} 25010n 0 25990n 0 26010n {vdd} 26990n {vdd}
 + 27010n 0)
 rdi disrc din 1k
+* the schmitt is held enabled so that DI edges also reach the detector under its own rst
 xsch din 0 di vdd 0 schmitt
 vq2 q2src 0 pwl(
 + 0n {vdd} 20040n {vdd} 20060n 0 20940n 0 20960n {vdd} 21940n {vdd} 21960n 0 23040n 0

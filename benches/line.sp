@@ -1,6 +1,6 @@
 * delay_cell block bench: nine cells of the core at vtune preset by vpre, on alternating chips
-* 454 devices (core 292, ref, seq, vpre, schmitt, tap loads), 24,954 time points at tt with
-* 3.50 Newton iterations a point, 3.45 at slow and 3.70 at fast
+* 465 devices (core 301, ref, seq, vpre, schmitt, tap loads), 25,328 time points at tt with
+* 3.52 Newton iterations a point, 3.46 at slow and 3.70 at fast
 .include $ROOT/spice/core.spice
 .option method=gear reltol=1e-3 chgtol=1e-16 bypass=0 acct
 

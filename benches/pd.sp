@@ -52,6 +52,7 @@ vdi disrc 0 pwl(
 + 101990n {vdd} 102010n 0 102990n 0 103010n {vdd} 103990n {vdd} 104010n 0 104990n 0
 + 105010n {vdd} 105990n {vdd} 106010n 0 106990n 0 107010n {vdd} 107990n {vdd} 108010n 0)
 rdi disrc din 1k
+* the schmitt is held enabled so that DI edges also reach the detector under its own rst
 xsch din 0 di vdd 0 schmitt
 vq2 q2src 0 pwl(
 + 0n {vdd} 14940n {vdd} 14960n 0 16040n 0 16060n {vdd} 16890n {vdd} 16910n 0 17890n 0

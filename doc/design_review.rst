@@ -171,8 +171,8 @@ signoff/pending.
        but in the macro its latches flipped with their input at the benches' step, so
        the selector cell stays (failures document).
      - line bench of the sign-off run at tt, slow and fast (``line_rise_fall``,
-       ``line_ntrim_kick``), both pending with 3.4 percent and 12.1 mV at tt; pending
-       (``cell_latch``).
+       ``line_ntrim_kick``), both pending with 3.5 percent and 11.8 mV at tt (schematic);
+       pending (``cell_latch``).
    * - L4
      - The glitch filter is timed by parasitics.
      - serious

@@ -372,3 +372,27 @@ Sink pull-down kicked ntrim when rst fell
   nfets (W = 0.42 um, L = 2 um) in about 14 ns while it still rises in about a nanosecond,
   so the pull-down turns off slowly and returns its charge to vss. The sink nodes then dip
   by 1.5 mV and the start-up time at slow is 11.3 us again (refstart outside CI).
+
+Window bench timed the chain at a code that could not reach 4.5 chips
+  At fast the chain at code 7 was faster than 4.5 chips even with vtune at vss, and at
+  slow it did not reach w9 within its run at low vtune. The search ran out of steps and the
+  bench tested its pairs anyway. The bench now moves the code until the vtune range holds a
+  500 ns cell (code 10 at fast), keeps the closest vtune of its search, and fails if that
+  vtune leaves w9 more than 0.02 chip from 4.5 chips.
+
+Glitch filter too long at slow
+  The matcher bench of the sign-off run rejects a 350 ns MATCH pulse at slow, where the
+  filter takes 463 ns (316 ns at tt, 210 ns at fast). The filter's ramp runs on the
+  untrimmed nbias, whose current follows the resistor and the capacitor follows the MIM
+  corner, so the delay spreads 2.3 to 1 over the corners and crossings, as wide as the
+  150 to 350 ns window allows. No fix is in yet; the ramp needs a current that follows
+  the trimmed cell delay.
+
+Rising and falling delays 13 percent apart at fast
+  The line bench of the sign-off run at code 6 gives 3.5 percent at tt, 0.9 percent at slow
+  and 13.0 percent at fast, the falling edge the slower, and the gap grows as the cells get
+  faster. The two detectors were balanced at tt by the length of the db detector's pfet.
+  The cause of the growth is not traced yet, so there is no fix. In the tt waveform ntrim
+  stays more than 1 mV from its median for 15 of the 24 us that the bench measures, and
+  cell 1's lag drifts from 472 to 492 ns over the first ten chips, so part of the figure
+  comes from the ntrim kick rather than from the two detectors.

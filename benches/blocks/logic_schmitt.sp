@@ -1,8 +1,10 @@
 * schmitt input buffer bench: thresholds, edges, gating, idle current
+* 24 devices (schmitt 12, six load inverters), 12,999 time points at tt with 2.15 Newton
+* iterations a point
 .include ../../build/models/tt.spice
 .include ../../build/xschem/schmitt.spice
 .temp 27
-.option seed=1 method=gear trtol=1 chgtol=1e-16
+.option seed=1 method=gear reltol=1e-3 trtol=1 chgtol=1e-16 bypass=0
 
 .subckt loadinv a vdd vss
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35 sa=0 sb=0 sd=0
@@ -32,6 +34,7 @@ xl6 di vl 0 loadinv
 set num_threads=1
 save din di i(vdd)
 tran 1n 12u
+rusage tranpoints traniter
 meas tran vth_up find v(din) when v(di)=0.9 rise=1
 meas tran vth_dn find v(din) when v(di)=0.9 fall=1
 let hyst = vth_up - vth_dn

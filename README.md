@@ -15,7 +15,7 @@ on a bias branch of its own decides WAKE.
 ## Block diagram
 
 ```
-          en ──► seq ──► en_i, preset, rst
+          en ──► seq ──► en_i, preset, rst (schmitt, core, pd, matcher)
    trim[3:0] ──► ref ──► nbias, ntrim (line, pump, sequencer), ntimer (timer)
 
   din ──► schmitt ──di──► core: 9 delay cells and the 4 pF hold capacitor ──► q1 … q9
@@ -34,9 +34,9 @@ on a bias branch of its own decides WAKE.
 This build is not signed off, and the whole macro is not yet shown working in the sign-off
 run. Every bench runs with a charge tolerance of 1e-16 C, without which the latches of the
 detector and matcher changed state within one time step (doc/solver.rst). At that
-tolerance a trim trial of the macro costs 235 to 425 s of CPU at tt, so the packet bench,
-with a trim search of 16 trials and a 352 us run at each corner, is not in the sign-off
-run, and neither are rates, hold and open-loop. Their rows stand on the pending list. The
+tolerance a trim trial of the macro costs 235 to 425 s of CPU at tt (make trim, outside
+CI), so the packet bench, with a trim search of 16 trials and a 352 us run at each corner,
+is not in the sign-off run, and neither are rates, hold and open-loop. Their rows stand on the pending list. The
 figures of the first landing's packet runs are withdrawn, because they came from settings
 under which the latches flipped by themselves.
 
@@ -85,7 +85,7 @@ ranges.
 A packet is an alternating preamble that starts with 1 and ends with 0, followed by
 11101 11101, first chip first. PRESET holds the line, detector and matcher after en rises
 until a replica ramp on the trimmed bias has tripped (5 to 15 us at tt from code 0 to
-code 15 in the sign-off run's refstart), so the preamble must cover that and
+code 15 in the sign-off run's refstart, schematic), so the preamble must cover that and
 the loop's acquisition. The minimum preamble length and the longest time en may stay high
 without a packet are not stated yet; both wait for the corners (see Open items).
 
@@ -161,17 +161,18 @@ search of 16 such trials each, they do not fit it (signoff/pending).
 |---|---|
 | xschem/ | the leaves: ref, seq, schmitt, delay_cell, pd, cp, matcher |
 | spice/ | the levels above: core, window, sauna, and the estimated wire loads |
-| benches/ | the sign-off benches (Tcl command benches) and their library; benches/blocks/ holds the block benches |
+| benches/ | the sign-off benches (Tcl command benches and block decks) and their library; benches/blocks/ holds the hand-run block benches |
 | trim/ | the production trim script |
 | tests/ | Tcl tests; tests/cases/ holds the project's own test inputs |
 | signoff/ | the sign-off configuration, the locked limits' copy and the pending list |
-| doc/ | datasheet, design review, design failures and plots |
-| tools/ | model header writer, stand-alone bench runner and plot script |
+| doc/ | datasheet, design review, design failures, preset, solver settings and crossings |
+| tools/ | model header writer, stand-alone bench runner, crossings runner and plot script |
 
 ## Open items
 
 signoff/pending lists every row that is not met and every part not built yet, each with
-its reason; CI prints it. In short:
+its reason; CI prints it. In short (figures from this build's sign-off run on the
+schematic, the preset's from the preset bench outside CI):
 
 - A trim trial costs 235 to 425 s of CPU against 10 s, so the packet, rates, hold and
   open-loop benches are not in the sign-off run, and wake, rejection, lock time, dither
