@@ -396,3 +396,11 @@ Rising and falling delays 13 percent apart at fast
   stays more than 1 mV from its median for 15 of the 24 us that the bench measures, and
   cell 1's lag drifts from 472 to 492 ns over the first ten chips, so part of the figure
   comes from the ntrim kick rather than from the two detectors.
+
+Launch oscillated when MATCH was high as its pulse ended
+  In the matcher bench at tt, MATCH pulses 2 chips apart left the filtered MATCH of the
+  second pulse high when the launch pulse of the first ended, and launch then swung rail
+  to rail about every 50 ns until MATCH fell. The bench's rows do not see it, and in the
+  macro MATCH rises are at least four chips apart and MATCH lasts at most a chip, so the
+  state is not reached there. The launch pulse needs a guard that holds it low until the
+  filtered MATCH falls; no fix is in yet.
