@@ -57,8 +57,8 @@ outside CI:
      - 3.27
      - 248
 
-With the Schmitt buffer gated by rst and the cells' sink pull-down (the present build),
-run at tt outside CI:
+With the Schmitt buffer gated by rst, the cells' sink pull-down and the slow fall of rst
+(the present build), run at tt outside CI:
 
 .. list-table::
    :header-rows: 1
@@ -72,27 +72,27 @@ run at tt outside CI:
    * - trim trial, code 6
      - benches'
      - WAKE low after the preamble, high after the codes
-     - 17,673
-     - 4.68
-     - 329
+     - 17,418
+     - 4.65
+     - 301
    * - same
      - tight
      - same
-     - 50,528
-     - 3.21
-     - 712
+     - 50,579
+     - 3.22
+     - 538
    * - powerdown bench (``tclsh tools/standalone.tcl tt benches/powerdown.tcl``)
      - benches'
-     - release_error_pct 3.0, off_nw 6.06
-     - 14,341 (EN falling at 20.5 us)
-     - 4.12
-     - 223
+     - release_error_pct 4.16, off_nw 6.05
+     - 16,516
+     - 4.10
+     - 257
    * - same, with SAUNA_SOLVER=tight
      - tight
-     - release_error_pct 7.96, off_nw 6.08
-     - 49,601
+     - release_error_pct 8.77, off_nw 6.07
+     - 49,603
      - 3.12
-     - 712
+     - 511
    * - window bench at tt, slow and fast
      - benches'
      - WAKE at 4.6, 5.0 and 5.4 chips only, at each corner
@@ -100,13 +100,14 @@ run at tt outside CI:
      - 5.55
      - 187 for the pairs at fast
 
-The first Q2 lag after release moved by 43 ns between the two settings (866 and 824 ns),
-while the third lag agreed within 2 ns, so the release figure carries about 5 points of
-solver error, and its margin to 10 percent is not trusted beyond that. The powerdown run
-at the benches' settings above ended EN 2 us earlier than the bench now does. The window
-bench at the tight settings (SAUNA_SOLVER=tight) gave the same six decisions at slow
-(code 7) and fast (code 10), with 54,900 and 59,393 time points for the pairs at 3.2 and
-3.3 Newton iterations a point, 349 and 390 s.
+The first Q2 lag after release moved by 39 ns between the two settings (855 and 816 ns),
+while the third lag agreed within 3 ns, so the release figure carries about 5 points of
+solver error, and its margin to 10 percent is not trusted beyond that. The window bench
+at the tight settings (SAUNA_SOLVER=tight) gave the same six decisions at slow (code 7)
+and fast (code 10), with 54,900 and 59,393 time points for the pairs at 3.2 and 3.3 Newton
+iterations a point, 349 and 390 s; it drives rst itself, so the slow fall of rst does not
+enter it. The trim code of ``make trim`` and the packet bench's decisions have not been
+compared, because a tight trim search would cost about 2.5 CPU-hours.
 
 The block benches of the sign-off run (benches/pd.sp, cp.sp, matcher.sp and line.sp) were
 run at tt at their own settings under ``signoff sim`` and at the tight settings with
