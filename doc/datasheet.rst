@@ -8,11 +8,16 @@ names the run that made it and is marked **schematic** (transistor-level leaves 
 estimated wire loads), **model** or **extracted**. No figure of this build comes from the
 model or from an extracted layout, because neither exists yet.
 
-The macro is not signed off. The packet, rates, hold and open-loop benches are not in the
-sign-off run, because a trim trial of the macro still costs minutes of CPU, so the lock
-time, wake, rejection, dither, power and latency figures have no value from this build.
-The figures that the first landing's packet runs gave are withdrawn: they came from solver
-settings under which the matcher's latches changed state with no input.
+The macro is not signed off. In runs of the whole macro with the packet outside the
+sign-off run (schematic), it wakes at tt but not at slow or at fast. At slow the loop does
+not move vtune after PRESET falls, so it never locks and WAKE does not rise. At fast the
+loop locks, but the timer's window closes before the second code's match. Neither cause is
+traced yet. Under mismatch the open-loop error exceeds its limit at tt and at slow. The
+packet, rates, hold and open-loop benches are not in the sign-off run, because a trim
+trial of the macro still costs minutes of CPU, so the lock time, wake, rejection, dither,
+power and latency figures have no value from this build. The figures that the first
+landing's packet runs gave are withdrawn: they came from solver settings under which the
+matcher's latches changed state with no input.
 
 Operating conditions
 --------------------
@@ -46,7 +51,9 @@ Pins
      - 1.62 to 1.98 V
    * - en
      - input
-     - high to listen; low powers the macro down and clears WAKE
+     - high to listen; low powers the macro down and clears WAKE. en must be low while vdd
+       ramps up and rise once vdd is within its range, because the reference starts on the
+       rising edge of en
    * - din
      - input
      - on-off keyed chips at CMOS levels

@@ -239,3 +239,22 @@ signoff/pending.
      - pd, cp, matcher, seq and vpre are drawn with wires; ref, schmitt and delay_cell
        are not redrawn yet.
      - Reading the leaves; pending (``schematics``).
+
+Runs of the present build
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - P1
+     - The macro does not wake at slow, where vtune stays at its preset after PRESET falls,
+       nor at fast, where the timer's window closes before the second code's match.
+     - serious
+     - Not fixed, causes not traced.
+     - Pending (``sauna:spec:wake``).

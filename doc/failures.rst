@@ -404,3 +404,40 @@ Launch oscillated when MATCH was high as its pulse ended
   macro MATCH rises are at least four chips apart and MATCH lasts at most a chip, so the
   state is not reached there. The launch pulse needs a guard that holds it low until the
   filtered MATCH falls; no fix is in yet.
+
+Whole macro at the corners
+--------------------------
+
+These failures were seen in runs of the whole macro with its estimated wire loads outside
+the sign-off run, on the schematic, at the code that the trim rule picks on each corner's
+process at 1.8 V and 27 C. None of them is fixed yet.
+
+The loop does not move vtune at slow
+  At ss, 0 C and 1.62 V PRESET falls with Q2 lagging DIN by well over a chip, yet vtune
+  stays at its preset through the whole preamble, so the loop never locks and WAKE does
+  not rise. The detector and pump benches of the sign-off run meet their rows at slow,
+  each on its own bias, so the fault lies in how the blocks act together in the macro. It
+  is not traced yet.
+
+WAKE misses the timer's window at fast
+  At ff, 70 C and 1.98 V the loop locks, but with vtune at its locked value a timer cell
+  is faster than a line cell, so the window closes before the second code's MATCH rise and
+  WAKE does not rise. A rerun at reltol 1e-4 with a quarter of the step gave the same
+  window and launch edges and no WAKE, so the solver is not the cause. Why the two cells
+  differ at the same vtune is not traced. The window bench did not see it, because it sets
+  the timer's own vtune for a 500 ns cell instead of taking the vtune at which the line
+  locks.
+
+Open-loop error beyond its limit under mismatch
+  With vtune held at each sample's own locked value, several of the 16 fixed-seed mismatch
+  samples give Q9 minus 4.5 times Q2 beyond 250 ns at tt and at slow, while the circuit
+  without mismatch stays within it. Which devices carry the error is not traced.
+
+The reference stays off when en is high while vdd ramps
+  The reference's start-up acts only on a rising edge of en: en low charges the kick node,
+  and en rising lets it pull the mirror gate down. With en high during the supply ramp the
+  reference stays near zero current, the line never runs or PRESET never falls, and WAKE
+  cannot rise until en is taken low and high again. With en low during the ramp and raised
+  after it the macro starts and wakes at tt. The pin descriptions require en to be low
+  while vdd ramps up. A start-up that acts whenever the core carries no current would
+  remove that condition.

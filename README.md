@@ -31,8 +31,17 @@ on a bias branch of its own decides WAKE.
 
 ## Results
 
-This build is not signed off, and the whole macro is not yet shown working in the sign-off
-run. Every bench runs with a charge tolerance of 1e-16 C, without which the latches of the
+This build is not signed off. In runs of the whole macro with the packet outside CI
+(schematic, at the code that the trim rule picks on each corner's process at 1.8 V and
+27 C), it wakes at tt but not at slow or at fast. At slow the loop does not move vtune
+after PRESET falls, so it never locks and WAKE does not rise. At fast the loop locks, but
+the timer's window closes before the second code's match. The window bench passes at fast
+because it sets the timer's own vtune for a 500 ns cell instead of taking the vtune at
+which the line locks. Neither cause
+is traced yet. The open-loop row fails at tt and at slow under mismatch, in a run outside
+CI with 16 fixed-seed samples, while the circuit without mismatch meets it.
+
+Every bench runs with a charge tolerance of 1e-16 C, without which the latches of the
 detector and matcher changed state within one time step (doc/solver.rst). At that
 tolerance a trim trial of the macro costs 235 to 425 s of CPU at tt (make trim, outside
 CI), so the packet bench, with a trim search of 16 trials and a 352 us run at each corner,
@@ -43,7 +52,8 @@ under which the latches flipped by themselves.
 The sign-off run judges the reference start-up, the timer window, release and power-down,
 and the block benches of the detector, pump, matcher and line. The figures below are from
 the sign-off run of this build on a clean clone (CI), all **schematic** (transistor-level
-leaves with estimated wire loads), none from the model or an extracted layout. Rows
+leaves with estimated wire loads), none from the model or an extracted layout. The two
+rows marked outside CI give the outcome of the runs above in words, with no figure. Rows
 marked pending stand on signoff/pending with their reason.
 
 | Row (bench.figure) | Limit | tt | slow | fast | Status |
@@ -61,7 +71,9 @@ marked pending stand on signoff/pending with their reason.
 | matcher_pass_350 | 1 | 1 | 0 | 1 | pending |
 | line_rise_fall (worst cell, code 6) | at most 2 % | 3.49 | 0.87 | 12.98 | pending |
 | line_ntrim_kick | at most 2 mV | 11.8 | 6.5 | 17.4 | pending |
-| every packet, rates, hold and open-loop row | see the limits | not run | | | pending (cpu) |
+| wake (packet, outside CI) | WAKE on the preamble and two codes | wakes | fails, no lock | fails, window closes early | pending |
+| open_loop_error (16 mismatch samples, outside CI) | at most 250 ns | fails | fails | not a corner of the row | pending |
+| every other packet, rates and hold row | see the limits | not run | | | pending (cpu) |
 
 Outside CI, on the schematic at tt: `make trim` passes codes 5 to 8 and picks code 6; a
 trim trial at code 6 gives WAKE low at the end of the preamble and high after the codes at
@@ -77,7 +89,7 @@ ranges.
 |---|---|---|
 | vdd | supply | 1.62 to 1.98 V |
 | vss | ground | |
-| en | input | high to listen; low powers the macro down and clears WAKE |
+| en | input | high to listen; low powers the macro down and clears WAKE. en must be low while vdd ramps up and rise once vdd is within its range, because the reference starts on the rising edge of en |
 | din | input | on-off keyed chips at CMOS levels |
 | trim[3:0] | input | static trim code from the production trim; a lower code gives a shorter cell delay |
 | wake | output | rises on a valid second match and holds until en falls |
@@ -174,6 +186,9 @@ signoff/pending lists every row that is not met and every part not built yet, ea
 its reason; CI prints it. In short (figures from this build's sign-off run on the
 schematic, the preset's from the preset bench outside CI):
 
+- The macro does not wake at slow, where the loop does not move vtune after PRESET falls
+  and so never locks, nor at fast, where the timer's window closes before the second
+  code's match (runs outside CI). The open-loop row fails at tt and at slow under mismatch.
 - A trim trial costs 235 to 425 s of CPU against 10 s, so the packet, rates, hold and
   open-loop benches are not in the sign-off run, and wake, rejection, lock time, dither
   and power have no figure from this build.
