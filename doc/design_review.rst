@@ -50,7 +50,8 @@ build. Rows marked pending are open items of signoff/pending.
      - The timer is a chain of eleven replica delay cells on the same ntrim and vtune;
        the window is open between the ninth and eleventh outputs.
      - The window bench (MATCH-rise pairs 4.0 to 5.6 chips apart through matcher and
-       window at tt, own rows). Its corner and mismatch runs are pending.
+       window at tt, slow and fast, own rows). The bench sets the timer's own vtune, so
+       the macro's miss at fast is not seen there (P1). Its mismatch runs are pending.
    * - 5
      - Trim searches dominate CPU time and may push CI past its limit.
      - serious
@@ -66,7 +67,7 @@ build. Rows marked pending are open items of signoff/pending.
      - The WAKE latch captures the window on the MATCH rise. Each MATCH rise launches a
        pulse of about two chips down the chain, so no restart is needed, because MATCH
        rises are at least four chips apart.
-     - The window bench's 5.0-chip pair at tt; fast and slow are pending.
+     - The window bench's 5.0-chip pair at tt, slow and fast.
    * - 7
      - WAKE rises before the end of the second code, so a latency taken from the code's
        end is negative.

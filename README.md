@@ -37,9 +37,9 @@ This build is not signed off. In runs of the whole macro with the packet outside
 after PRESET falls, so it never locks and WAKE does not rise. At fast the loop locks, but
 the timer's window closes before the second code's match. The window bench passes at fast
 because it sets the timer's own vtune for a 500 ns cell instead of taking the vtune at
-which the line locks. Neither cause
-is traced yet. The open-loop row fails at tt and at slow under mismatch, in a run outside
-CI with 16 fixed-seed samples, while the circuit without mismatch meets it.
+which the line locks. Neither cause is traced yet. The open-loop row fails at tt and at
+slow under mismatch, in a run outside CI with 16 fixed-seed samples, while the circuit
+without mismatch meets it.
 
 Every bench runs with a charge tolerance of 1e-16 C, without which the latches of the
 detector and matcher changed state within one time step (doc/solver.rst). At that
