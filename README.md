@@ -162,7 +162,7 @@ packet run's lock plot, needs matplotlib; no plot is committed yet.
 | one trim trial (50 us simulated) | 235 to 425 s at tt (13,200 to 19,300 time points, 4.6 to 4.7 Newton iterations a point) | `make trim` at tt, 16 trials three at a time, outside CI |
 | a trim search (16 trials) | 86 CPU-minutes at tt | the same `make trim` run |
 | one packet run at tt (352 us simulated) | not run with this build | |
-| the whole sign-off run (refstart, window, powerdown, pd, cp, matcher and line at tt, slow and fast) | 8.3 minutes wall, 49 CPU-minutes for all of .ci/run | .ci/run on a clean clone beside the project with an empty HOME, the last commit of this build but this table |
+| the whole sign-off run (refstart, window, powerdown, pd, cp, matcher and line at tt, slow and fast) | 5.3 minutes wall, 32 CPU-minutes for all of .ci/run | .ci/run on a clean clone beside the project with an empty HOME, the last commit of this build but this table |
 
 The rates, hold and open-loop benches are built but not in the sign-off run: with a trim
 search of 16 such trials each, they do not fit it (signoff/pending).
